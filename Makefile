@@ -1,0 +1,47 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER ?= tt_1p20V_27C
+
+RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
+
+.PHONY: all rtl tables convert test pytest signoff logic clean
+
+all: rtl convert
+
+# LOGIC FOR CO-SIMULATION
+rtl: build/rtl/sar_cosim.vvp
+
+build/rtl/sar_cosim.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# MAIN JOB: WHOLE CONVERTER AT TYPICAL ON THE DEFAULT DC INPUT
+convert: rtl
+	signoff sim signoff/nsadc.toml conv_dc --corner $(CORNER)
+
+# GM/ID AND DELAY TABLES
+tables:
+	$(PYTHON) tables/make_tables.py build/tables
+
+# TESTS AND SIGN-OFF
+test: rtl pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+logic: build/rtl/sar_logic_tb.vvp
+	vvp -n build/rtl/sar_logic_tb.vvp
+
+build/rtl/sar_logic_tb.vvp: rtl/sar_logic.sv tb/sar_logic_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+clean:
+	rm -rf build

@@ -1,0 +1,161 @@
+"""Codes, DC error, C3 and supply figures of a whole-converter transient.
+
+Reads conv.txt (wrdata with vector names, one time column) and cpu.txt from the
+run folder ($SIGNOFF_DIR, or the folder given as the first argument) and prints
+figures as `name = value`.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CONVERSIONS = 12
+AVERAGED = 8
+BITS = 10
+G_WEIGHT = 4.0
+
+REQUIRED = ["time", "level_vinp", "level_vinn", "level_vref", "level_vdd", "valid",
+            "ns1", "c3p", "c3n", "i_vdd", "i_vref"] + [f"code{k}" for k in range(BITS)]
+
+
+class PostError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise PostError(f"{path} has no data")
+    names = [clean_name(n) for n in lines[0].split()]
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as err:
+        raise PostError(f"{path}: unreadable number ({err})") from err
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise PostError(f"{path}: rows do not match the {len(names)} named columns")
+    table = dict(zip(names, data.T))
+    missing = [n for n in REQUIRED if n not in table]
+    if missing:
+        raise PostError(f"{path}: missing columns {missing}")
+    return table
+
+
+def clean_name(name):
+    """v(code3) -> code3, i(vvdd) -> i_vdd style names as the deck writes them."""
+    match = re.fullmatch(r"[vi]\((.+)\)", name)
+    return match.group(1) if match else name
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    return time[index]
+
+
+def sample(time, signal, at):
+    return np.interp(at, time, signal)
+
+
+def codes_at(table, instants, threshold):
+    code = np.zeros(len(instants), dtype=int)
+    for k in range(BITS):
+        bit = sample(table["time"], table[f"code{k}"], instants) > threshold
+        code += bit.astype(int) << k
+    return code
+
+
+def ideal_code(vinp, vinn, vref):
+    """Offset binary: 512 + v / LSB with LSB = 2 vref / 1024."""
+    lsb = 2.0 * vref / 2 ** BITS
+    return 2 ** (BITS - 1) + (vinp - vinn) / lsb
+
+
+def c3_drift(table, threshold):
+    """C3 differential change between the end of one ns1 pulse and the start of the next."""
+    time = table["time"]
+    diff = table["c3p"] - table["c3n"]
+    ns1 = table["ns1"] > threshold
+    starts = time[np.nonzero(~ns1[:-1] & ns1[1:])[0] + 1]
+    ends = time[np.nonzero(ns1[:-1] & ~ns1[1:])[0] + 1]
+    drifts = []
+    for end in ends:
+        following = starts[starts > end]
+        if len(following):
+            drifts.append(sample(time, diff, following[0]) - sample(time, diff, end))
+    return np.array(drifts)
+
+
+def analyse(table, cpu_seconds=None):
+    time = table["time"]
+    vdd = float(np.median(table["level_vdd"]))
+    vref = float(np.median(table["level_vref"]))
+    threshold = vdd / 2
+    lsb = 2.0 * vref / 2 ** BITS
+
+    valid_edges = rising_edges(time, table["valid"], threshold)
+    if len(valid_edges) < CONVERSIONS:
+        raise PostError(f"{len(valid_edges)} conversions found, {CONVERSIONS} needed")
+    valid_edges = valid_edges[:CONVERSIONS]
+    # sample the code a little after valid rises, while it is held
+    instants = valid_edges + 2e-9
+    codes = codes_at(table, instants, threshold)
+
+    ideal = ideal_code(float(np.median(table["level_vinp"])),
+                       float(np.median(table["level_vinn"])), vref)
+    mean = float(np.mean(codes[-AVERAGED:]))
+    figures = {"error_lsb": abs(mean - ideal), "mean_code": mean, "ideal_code": ideal}
+
+    cm = 0.5 * (sample(time, table["c3p"], instants) + sample(time, table["c3n"], instants))
+    for k, value in enumerate(cm, start=1):
+        figures[f"c3_cm_{k}"] = float(value)
+
+    drifts = c3_drift(table, threshold)
+    if len(drifts):
+        figures["c3_drift_max_uv"] = float(np.max(np.abs(drifts)) * 1e6)
+        figures["c3_drift_lsb"] = float(np.max(np.abs(drifts)) * G_WEIGHT / lsb)
+
+    if "vgd_samp" in table:
+        figures["vgd_samp_max_v"] = float(np.max(np.abs(table["vgd_samp"])))
+
+    window = (time >= valid_edges[-AVERAGED - 1]) & (time <= valid_edges[-1])
+    power = -(table["i_vdd"] * table["level_vdd"] + table["i_vref"] * table["level_vref"])
+    figures["analog_power_uw"] = float(np.trapezoid(power[window], time[window])
+                                       / (time[window][-1] - time[window][0]) * 1e6)
+
+    if cpu_seconds is not None:
+        figures["cpu_s_per_conversion"] = cpu_seconds / CONVERSIONS
+    return codes, figures
+
+
+def read_cpu(path):
+    """Total analysis time from ngspice's rusage output."""
+    if not path.is_file():
+        raise PostError(f"{path} is missing")
+    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", path.read_text())
+    if not match:
+        raise PostError(f"{path}: no total analysis time")
+    return float(match.group(1))
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        table = read_table(folder / "conv.txt")
+        codes, figures = analyse(table, read_cpu(folder / "cpu.txt"))
+    except PostError as err:
+        print(f"conv_post: {err}", file=sys.stderr)
+        return 1
+    print("codes: " + " ".join(str(c) for c in codes))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

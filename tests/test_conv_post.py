@@ -1,0 +1,139 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import conv_post  # noqa: E402
+
+PERIOD = 500e-9
+VDD = 1.2
+VREF = 0.8
+LSB = 2 * VREF / 1024
+
+
+def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, cpu=24.0):
+    """A conv.txt and cpu.txt as the conversion decks write them."""
+    step = 1e-9
+    time = np.arange(0, (len(codes) + 1) * PERIOD, step)
+    columns = {"time": time}
+    columns["level_vinp"] = np.full_like(time, 0.6 + vdiff / 2)
+    columns["level_vinn"] = np.full_like(time, 0.6 - vdiff / 2)
+    columns["level_vref"] = np.full_like(time, VREF)
+    columns["level_vdd"] = np.full_like(time, VDD)
+    valid = np.zeros_like(time)
+    ns1 = np.zeros_like(time)
+    bits = np.zeros((10, len(time)))
+    c3 = np.zeros_like(time)
+    for k, code in enumerate(codes):
+        start = (k + 1) * PERIOD
+        ns1[(time >= start - PERIOD) & (time < start - PERIOD + 15e-9)] = VDD
+        valid[(time >= start) & (time < start + 31e-9)] = VDD
+        later = time >= start - 10e-9
+        for bit in range(10):
+            bits[bit, later] = VDD if (code >> bit) & 1 else 0.0
+        if c3_diff_steps is not None:
+            c3[time >= start - 200e-9] += c3_diff_steps[k]
+    columns["valid"] = valid
+    columns["ns1"] = ns1
+    columns["c3p"] = 0.61 + c3 / 2
+    columns["c3n"] = 0.61 - c3 / 2
+    columns["i_vdd"] = np.full_like(time, -50e-6)
+    columns["i_vref"] = np.full_like(time, -10e-6)
+    for bit in range(10):
+        columns[f"code{bit}"] = bits[bit]
+    names = list(columns)
+    data = np.column_stack([columns[n] for n in names])
+    with open(folder / "conv.txt", "w") as out:
+        out.write(" ".join(names) + "\n")
+        np.savetxt(out, data, fmt="%.9e")
+    (folder / "cpu.txt").write_text(f"Total analysis time (seconds) = {cpu}\n")
+
+
+def run_post(folder):
+    result = subprocess.run([sys.executable, str(ROOT / "bench/conv_post.py"), str(folder)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return result.returncode, figures
+
+
+def test_known_codes(tmp_path):
+    # -0.6 of full scale: ideal code 204.8; last eight codes average 205.0
+    codes = [300, 250, 210, 206, 205, 204, 206, 205, 204, 206, 205, 205]
+    synthetic_run(tmp_path, codes, -0.6 * VREF)
+    status, figures = run_post(tmp_path)
+    assert status == 0
+    assert figures["ideal_code"] == pytest.approx(204.8, abs=1e-6)
+    assert figures["mean_code"] == pytest.approx(205.0, abs=1e-9)
+    assert figures["error_lsb"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["analog_power_uw"] == pytest.approx(1.2 * 50 + 0.8 * 10, rel=1e-3)
+    assert figures["cpu_s_per_conversion"] == pytest.approx(2.0)
+
+
+def test_input_sign(tmp_path):
+    # the same codes against +0.6 of full scale are far off, so a swapped input sign shows
+    codes = [205] * 12
+    synthetic_run(tmp_path, codes, +0.6 * VREF)
+    status, figures = run_post(tmp_path)
+    assert status == 0
+    assert figures["ideal_code"] == pytest.approx(819.2, abs=1e-6)
+    assert figures["error_lsb"] > 600
+
+
+def test_dac_half_lsb_shift_fails(tmp_path):
+    # a DAC of (D - 511.5) LSB reads about 0.675 LSB low at -0.6 of full scale
+    codes = [204, 204, 204, 204, 204, 204, 204, 204, 204, 204, 204, 204]
+    mean_target = 204.8 - 0.675
+    codes[-8:] = [204] * 7 + [int(round(8 * mean_target - 7 * 204))]
+    synthetic_run(tmp_path, codes, -0.6 * VREF)
+    status, figures = run_post(tmp_path)
+    assert status == 0
+    assert figures["error_lsb"] > 0.5
+
+
+def test_c3_drift(tmp_path):
+    # 0.5 mV of differential drift on C3 is 0.5e-3 * 4 / LSB = 1.28 LSB at the comparator
+    codes = [205] * 12
+    synthetic_run(tmp_path, codes, -0.6 * VREF, c3_diff_steps=[0.0] * 6 + [0.5e-3] + [0.0] * 5)
+    status, figures = run_post(tmp_path)
+    assert status == 0
+    assert figures["c3_drift_max_uv"] == pytest.approx(500, rel=1e-3)
+    assert figures["c3_drift_lsb"] == pytest.approx(0.5e-3 * 4 / LSB, rel=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    status, figures = run_post(tmp_path)
+    assert status != 0
+    assert "error_lsb" not in figures
+
+
+def test_garbled_file_fails(tmp_path):
+    synthetic_run(tmp_path, [205] * 12, -0.6 * VREF)
+    text = (tmp_path / "conv.txt").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 3)
+    (tmp_path / "conv.txt").write_text("\n".join(text) + "\n")
+    status, figures = run_post(tmp_path)
+    assert status != 0
+    assert not figures
+
+
+def test_too_few_conversions_fails(tmp_path):
+    synthetic_run(tmp_path, [205] * 9, -0.6 * VREF)
+    status, figures = run_post(tmp_path)
+    assert status != 0
+    assert not figures
+
+
+def test_missing_cpu_fails(tmp_path):
+    synthetic_run(tmp_path, [205] * 12, -0.6 * VREF)
+    (tmp_path / "cpu.txt").unlink()
+    status, _ = run_post(tmp_path)
+    assert status != 0
