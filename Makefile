@@ -14,7 +14,7 @@ rtl: build/rtl/sar_cosim.vvp
 
 build/rtl/sar_cosim.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s sar_cosim -o $@ $(RTL)
 
 # MAIN JOB: WHOLE CONVERTER AT TYPICAL ON THE DEFAULT DC INPUT
 convert: rtl
@@ -41,7 +41,7 @@ logic: build/rtl/sar_logic_tb.vvp
 
 build/rtl/sar_logic_tb.vvp: rtl/sar_logic.sv tb/sar_logic_tb.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s sar_logic_tb -o $@ $^
 
 clean:
 	rm -rf build

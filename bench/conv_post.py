@@ -1,8 +1,8 @@
 """Codes, DC error, C3 and supply figures of a whole-converter transient.
 
-Reads conv.txt (wrdata with vector names, one time column) and cpu.txt from the
-run folder ($SIGNOFF_DIR, or the folder given as the first argument) and prints
-figures as `name = value`.
+Reads conv.txt (wrdata with vector names, one time column) and the simulator's
+log run.log from the run folder ($SIGNOFF_DIR, or the folder given as the first
+argument) and prints figures as `name = value`.
 """
 
 import os
@@ -18,7 +18,8 @@ BITS = 10
 G_WEIGHT = 4.0
 
 REQUIRED = ["time", "level_vinp", "level_vinn", "level_vref", "level_vdd", "valid",
-            "ns1", "c3p", "c3n", "i_vdd", "i_vref"] + [f"code{k}" for k in range(BITS)]
+            "ns1", "c3p", "c3n", "i_vdd", "i_vref", "xadc.topp", "xadc.topn",
+            "xadc.clkc"] + [f"code{k}" for k in range(BITS)]
 
 
 class PostError(Exception):
@@ -91,6 +92,31 @@ def c3_drift(table, threshold):
     return np.array(drifts)
 
 
+def msb_droop(table, threshold):
+    """Largest change of the top plates' difference while the comparator takes the MSB.
+
+    The MSB decision is the first comparator clock after each ns1 pulse; the
+    window leaves 1 ns at each end for the clock edges.
+    """
+    time = table["time"]
+    diff = table["xadc.topn"] - table["xadc.topp"]
+    clkc = table["xadc.clkc"] > threshold
+    rises = time[np.nonzero(~clkc[:-1] & clkc[1:])[0] + 1]
+    falls = time[np.nonzero(clkc[:-1] & ~clkc[1:])[0] + 1]
+    ns1 = table["ns1"] > threshold
+    ns1_ends = time[np.nonzero(ns1[:-1] & ~ns1[1:])[0] + 1]
+    droops = []
+    for end in ns1_ends:
+        rise = rises[rises > end]
+        if not len(rise):
+            continue
+        fall = falls[falls > rise[0]]
+        if not len(fall):
+            continue
+        droops.append(sample(time, diff, fall[0] - 1e-9) - sample(time, diff, rise[0] + 1e-9))
+    return np.array(droops)
+
+
 def analyse(table, cpu_seconds=None):
     time = table["time"]
     vdd = float(np.median(table["level_vdd"]))
@@ -120,6 +146,10 @@ def analyse(table, cpu_seconds=None):
         figures["c3_drift_max_uv"] = float(np.max(np.abs(drifts)) * 1e6)
         figures["c3_drift_lsb"] = float(np.max(np.abs(drifts)) * G_WEIGHT / lsb)
 
+    droops = msb_droop(table, threshold)
+    if len(droops):
+        figures["msb_droop_uv"] = float(np.max(np.abs(droops)) * 1e6)
+
     if "vgd_samp" in table:
         figures["vgd_samp_max_v"] = float(np.max(np.abs(table["vgd_samp"])))
 
@@ -147,7 +177,7 @@ def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         table = read_table(folder / "conv.txt")
-        codes, figures = analyse(table, read_cpu(folder / "cpu.txt"))
+        codes, figures = analyse(table, read_cpu(folder / "run.log"))
     except PostError as err:
         print(f"conv_post: {err}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@ CORNERS = {
     "ss": {"vdd": 1.08, "temp": -20, "rc": "wcs"},
     "ff": {"vdd": 1.32, "temp": 85, "rc": "bcs"},
 }
-LENGTHS_UM = [0.13, 0.3, 0.5, 1.0]
+LENGTHS_UM = [0.13, 0.3, 0.4, 0.5, 1.0]
 WIDTH_UM = 5.0
 VDS = 0.6
 VREF = 0.8
@@ -99,31 +99,34 @@ def gmid(corner, polarity, folder):
 # SWITCH RON
 
 def switches(corner, folder):
-    """Ron times width (ohm um) of a 10 um NMOS at the gate drives used in the converter."""
+    """Ron times width (ohm um) of a 10 um switch at the gate drives used in the converter."""
     vdd = CORNERS[corner]["vdd"]
+    # (drive, device, lengths, source, gate, body)
     cases = [
-        ("bootstrap", 0.2, 0.2 + 0.95 * vdd),
-        ("bootstrap", 0.6, 0.6 + 0.95 * vdd),
-        ("bootstrap", 1.0, 1.0 + 0.95 * vdd),
-        ("booster", 0.6, VREF + 0.9 * vdd),
-        ("booster", 0.8, VREF + 0.9 * vdd),
-        ("logic", 0.0, vdd),
-        ("logic", 0.6, vdd),
+        ("bootstrap", "nmos", (0.13, 0.3), 0.2, 0.2 + 0.95 * vdd, 0.0),
+        ("bootstrap", "nmos", (0.13, 0.3), 0.6, 0.6 + 0.95 * vdd, 0.0),
+        ("bootstrap", "nmos", (0.13, 0.3), 1.0, 1.0 + 0.95 * vdd, 0.0),
+        ("booster", "nmos", (0.13, 0.3), 0.6, VREF + 0.9 * vdd, 0.0),
+        ("booster", "nmos", (0.13, 0.3), 0.8, VREF + 0.9 * vdd, 0.0),
+        ("logic", "nmos", (0.13, 0.3, 1.5), 0.0, vdd, 0.0),
+        ("logic", "nmos", (0.13, 0.3), 0.6, vdd, 0.0),
+        ("logic", "pmos", (0.13, 0.3), vdd, 0.0, vdd),
+        ("logic", "pmos", (0.13, 0.3), VREF, 0.0, vdd),
     ]
     rows = []
-    for length in (0.13, 0.3):
-        for drive, vs, vg in cases:
-            # body at vss, as for every switch of the converter
+    for drive, polarity, lengths, vs, vg, vb in cases:
+        for length in lengths:
+            sign = 1 if polarity == "nmos" else -1
             deck = header(corner) + (
-                f"xm1 d g s 0 sg13_lv_nmos w={SWITCH_W_UM}u l={length}u {diffusion(SWITCH_W_UM)}\n"
-                f"vs s 0 {vs}\nvd d s 0.01\nvg g 0 {vg}\n"
+                f"xm1 d g s b sg13_lv_{polarity} w={SWITCH_W_UM}u l={length}u {diffusion(SWITCH_W_UM)}\n"
+                f"vs s 0 {vs}\nvd d s {sign * 0.01}\nvg g 0 {vg}\nvb b 0 {vb}\n"
                 ".control\nop\n"
                 "wrdata ron.txt 0.01/abs(i(vd))\n"
                 ".endc\n.end\n"
             )
-            run(deck, folder, f"ron_{drive}_{vs}")
+            run(deck, folder, f"ron_{drive}_{polarity}_{vs}")
             ron = np.loadtxt(folder / "ron.txt").ravel()[-1]
-            rows.append((drive, length, vs, round(vg, 3), ron * SWITCH_W_UM))
+            rows.append((drive, polarity, length, round(vs, 3), round(vg, 3), ron * SWITCH_W_UM))
     return rows
 
 
@@ -168,7 +171,7 @@ def corner_tables(corner, outdir):
     write_csv(outdir / f"gmid_pmos_{corner}.csv",
               ["l_um", "vgs", "gm_id", "id_w_ua_um", "ft_ghz", "gds_id"], gmid(corner, "pmos", work))
     write_csv(outdir / f"switch_{corner}.csv",
-              ["drive", "l_um", "vs", "vg", "ron_ohm_um"], switches(corner, work))
+              ["drive", "device", "l_um", "vs", "vg", "ron_ohm_um"], switches(corner, work))
     write_csv(outdir / f"inv_{corner}.csv",
               ["wn_um", "wp_um", "load_ff", "tphl_ps", "tplh_ps"], inverters(corner, work))
     return corner

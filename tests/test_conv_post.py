@@ -16,8 +16,8 @@ VREF = 0.8
 LSB = 2 * VREF / 1024
 
 
-def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, cpu=24.0):
-    """A conv.txt and cpu.txt as the conversion decks write them."""
+def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0):
+    """A conv.txt and run.log as a conversion run leaves them."""
     step = 1e-9
     time = np.arange(0, (len(codes) + 1) * PERIOD, step)
     columns = {"time": time}
@@ -42,6 +42,22 @@ def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, cpu=24.0):
     columns["ns1"] = ns1
     columns["c3p"] = 0.61 + c3 / 2
     columns["c3n"] = 0.61 - c3 / 2
+    clkc = np.zeros_like(time)
+    phase = (time % 31.25e-9) < 16e-9
+    for k in range(len(codes)):
+        start = k * PERIOD
+        for cycle in range(4, 14):
+            window = (time >= start + cycle * 31.25e-9) & (time < start + (cycle + 1) * 31.25e-9)
+            clkc[window & phase] = VDD
+    columns["xadc.clkc"] = clkc
+    columns["xadc.topp"] = np.full_like(time, 0.61)
+    columns["xadc.topn"] = np.full_like(time, 0.61)
+    if droop is not None:
+        # a linear droop of the top plates' difference during the MSB decision of conversion 3
+        start = 2 * PERIOD + 4 * 31.25e-9
+        window = (time >= start) & (time < start + 16e-9)
+        columns["xadc.topn"][window] += droop * (time[window] - start) / 16e-9
+        columns["xadc.topn"][time >= start + 16e-9] += droop
     columns["i_vdd"] = np.full_like(time, -50e-6)
     columns["i_vref"] = np.full_like(time, -10e-6)
     for bit in range(10):
@@ -51,7 +67,7 @@ def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, cpu=24.0):
     with open(folder / "conv.txt", "w") as out:
         out.write(" ".join(names) + "\n")
         np.savetxt(out, data, fmt="%.9e")
-    (folder / "cpu.txt").write_text(f"Total analysis time (seconds) = {cpu}\n")
+    (folder / "run.log").write_text(f"No. of Data Rows : 1000\nTotal analysis time (seconds) = {cpu}\n")
 
 
 def run_post(folder):
@@ -109,6 +125,15 @@ def test_c3_drift(tmp_path):
     assert figures["c3_drift_lsb"] == pytest.approx(0.5e-3 * 4 / LSB, rel=1e-3)
 
 
+def test_msb_droop(tmp_path):
+    codes = [205] * 12
+    synthetic_run(tmp_path, codes, -0.6 * VREF, droop=200e-6)
+    status, figures = run_post(tmp_path)
+    assert status == 0
+    # 200 uV over the 16 ns window, read 1 ns inside each end
+    assert figures["msb_droop_uv"] == pytest.approx(200 * 14 / 16, rel=1e-3)
+
+
 def test_missing_file_fails(tmp_path):
     status, figures = run_post(tmp_path)
     assert status != 0
@@ -134,6 +159,6 @@ def test_too_few_conversions_fails(tmp_path):
 
 def test_missing_cpu_fails(tmp_path):
     synthetic_run(tmp_path, [205] * 12, -0.6 * VREF)
-    (tmp_path / "cpu.txt").unlink()
+    (tmp_path / "run.log").write_text("No. of Data Rows : 1000\n")
     status, _ = run_post(tmp_path)
     assert status != 0

@@ -1,0 +1,119 @@
+comp_noise: comparator noise referred to the main input, an estimate from .noise at the mid-integration bias
+
+* A transient of one decision gives the integration time T_int (clkc edge to the first latch
+* node reaching 10 % of vdd) and the preamp outputs at T_int/2. The outputs are then held at
+* those levels through 1 H, the clock is held high and .noise gives the density referred to
+* the main input. The estimate is that density times the noise bandwidth 1/(2 T_int), because
+* ngspice has no periodic noise analysis.
+
+.param cm={0.76*vref}
+.param vmain=0.5m
+
+* SUPPLY
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vss vss 0 0
+
+* INPUTS
+* Both pairs sit at the top plates' conversion level, which is also C3's preset level.
+vcm cm_src 0 {cm}
+vsig inp sigp dc {vmain/2} ac 1
+rsigp sigp cm_src 10
+vsign inn sign dc {-vmain/2}
+rsign sign cm_src 10
+vint intp intn_src dc 0 ac 0
+rintp intn_src cm_src 10
+rintn intn cm_src 10
+
+* CLOCK
+vclkc clkc_src 0 dc 0 pulse(0 {vdd} 5n 0.5n 0.5n 15.125n 31.25n)
+rclkc clkc_src clkc 50
+
+xcmp inp inn intp intn clkc outp outn vdd vss comparator
+coutp outp vss 5f
+coutn outn vss 5f
+
+* HOLDS
+* Open (1 Tohm) during the transient. For .noise they hold the preamp outputs at their
+* mid-integration levels, and en at vdd, because the latch settles to one side at the held
+* bias and would otherwise open the tails.
+vhp holdp 0 {vdd}
+lhp holdp hp 1
+rhp hp xcmp.dp 1e12
+vhn holdn 0 {vdd}
+lhn holdn hn 1
+rhn hn xcmp.dn 1e12
+vhe holde 0 {vdd}
+rhe holde xcmp.en 1e12
+
+.tran 5p 25n
+
+.control
+save clkc xcmp.dp xcmp.dn xcmp.xp xcmp.xn vdd_src
+run
+
+meas tran vsup find v(vdd_src) at=1n
+let trip = 0.1*vsup
+let half = vsup/2
+let mark = -1
+let tc = mark
+let tx = mark
+let ty = mark
+meas tran tc when v(clkc)=half rise=1
+meas tran tx when v(xcmp.xp)=trip rise=1
+meas tran ty when v(xcmp.xn)=trip rise=1
+let tl = tx
+if (ty > 0) & ((ty < tx) | (tx < 0))
+  let tl = ty
+end
+if (tc > 0) & (tl > tc)
+  let tint = tl - tc
+  let tmid = tc + tint/2
+  meas tran vp find v(xcmp.dp) at=$&tmid
+  meas tran vn find v(xcmp.dn) at=$&tmid
+  meas tran vtrip find v(xcmp.dp) at=$&tl
+  let tint_ns = tint*1e9
+  let fnb = 1/(2*tint)
+  set fnb = "$&fnb"
+  let fnb2 = 1.01*fnb
+  set fnb2 = "$&fnb2"
+  echo "t_int_ns = $&tint_ns"
+  echo "v_trip = $&vtrip"
+
+  alter vclkc dc = $&vsup
+  alter vhp dc = $&vp
+  alter vhn dc = $&vn
+  alter rhp = 1m
+  alter rhn = 1m
+  alter rhe = 1m
+  delete all
+  op
+  let gm_id = @n.xcmp.xm1p.nsg13_lv_nmos[gm]/@n.xcmp.xm1p.nsg13_lv_nmos[ids]
+  echo "gm_id_main = $&gm_id"
+
+  * weight of the integrator pair against the main pair at the same bias
+  ac lin 1 10meg 10meg
+  let amain = mag(v(xcmp.dp) - v(xcmp.dn))
+  set amain = "$&amain"
+  alter vsig acmag = 0
+  alter vint acmag = 1
+  ac lin 1 10meg 10meg
+  let aint = mag(v(xcmp.dp) - v(xcmp.dn))
+  let g = aint/$amain
+  echo "g = $&g"
+
+  alter vsig acmag = 1
+  alter vint acmag = 0
+  noise v(xcmp.dp,xcmp.dn) vsig lin 2 $fnb $fnb2
+  setplot previous
+  let density = inoise_spectrum[0]
+  let density_nv = density*1e9
+  let vn_uv = density*sqrt($fnb)*1e6
+  echo "density_nv = $&density_nv"
+  echo "vn_uv = $&vn_uv"
+else
+  echo "vn_uv not measured: no latch trip in the transient"
+end
+.endc
+
+.end

@@ -1,0 +1,96 @@
+conv: whole converter from reset, 12 conversions of a DC input at level times full scale
+* conv_dc runs it at the default level; conv_levels sets {level}
+
+.param level=-0.6
+.param tclk=31.25n
+.param trst=1u
+.param nconv=12
+.param tstop={trst + nconv*16*tclk + 120n}
+
+.include $ROOT/spice/nsadc.sp
+.model sar_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.18n
+
+* SUPPLY AND REFERENCE
+vvdd level_vdd 0 {vdd}
+rvdd level_vdd vdd 1
+vvref level_vref 0 {vref}
+rvref level_vref vref 10
+
+* INPUT THROUGH THE SOURCE IMPEDANCE
+vinp level_vinp 0 {vcm + level*vref/2}
+rinp level_vinp vinp 500
+cinp vinp 0 1p
+vinn level_vinn 0 {vcm - level*vref/2}
+rinn level_vinn vinn 500
+cinn vinn 0 1p
+
+* CLOCK AND RESET
+* Clock edges are a quarter period late, so rst_n rises while clk is low and
+* exactly the minimum reset time after the start.
+vclk clk_src 0 pulse(0 {vdd} {tclk/4} 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst + 0.5n} {vdd})
+rrst rst_src rst_n 50
+
+xadc vinp vinn vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
++ vdd 0 nsadc
+
+* output loads
+ccode9 code9 0 5f
+ccode8 code8 0 5f
+ccode7 code7 0 5f
+ccode6 code6 0 5f
+ccode5 code5 0 5f
+ccode4 code4 0 5f
+ccode3 code3 0 5f
+ccode2 code2 0 5f
+ccode1 code1 0 5f
+ccode0 code0 0 5f
+cvalid valid 0 5f
+
+* C2 AND C3 START DISCHARGED
+.ic v(xadc.xcore.xint.c2p)=0 v(xadc.xcore.xint.c2n)=0 v(xadc.intp)=0 v(xadc.intn)=0
+
+* The whole-converter runs take reltol 1e-3. Against 1e-4 the residue after the
+* last bit moved by under 2 uV (0.001 LSB) in the first conversion at tt, at half
+* the CPU time.
+.options reltol=1e-3
+.tran 1n {tstop} 0 5n
+
+.control
+save level_vdd level_vref level_vinp level_vinn vvdd#branch vvref#branch
+save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
+save xadc.comp xadc.outn xadc.clkc xadc.vgtop xadc.samp xadc.ns0
+save xadc.ns1 xadc.intp xadc.intn xadc.topp xadc.topn vinp vinn xadc.vgp xadc.vgn
+save xadc.xcdacp.bot9 xadc.xcdacp.bot8 xadc.xcdacp.bot7 xadc.xcdacp.bot6 xadc.xcdacp.bot5
+save xadc.xcdacp.bot4 xadc.xcdacp.bot3 xadc.xcdacp.bot2 xadc.xcdacp.bot1 xadc.xcdacp.bot0 xadc.xcdacp.botd
+save xadc.xcdacn.bot9 xadc.xcdacn.bot8 xadc.xcdacn.bot7 xadc.xcdacn.bot6 xadc.xcdacn.bot5
+save xadc.xcdacn.bot4 xadc.xcdacn.bot3 xadc.xcdacn.bot2 xadc.xcdacn.bot1 xadc.xcdacn.bot0 xadc.xcdacn.botd
+run
+rusage totaltime
+
+* worst gate-to-plate and gate-to-input voltage of the sampling switches
+let vgd_samp = abs(v(xadc.vgp) - v(vinp))
+let worst = abs(v(xadc.vgn) - v(vinn))
+let vgd_samp = (worst gt vgd_samp)*worst + (worst le vgd_samp)*vgd_samp
+foreach plate bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd
+  let worst = abs(v(xadc.vgp) - v(xadc.xcdacp.$plate))
+  let vgd_samp = (worst gt vgd_samp)*worst + (worst le vgd_samp)*vgd_samp
+  let worst = abs(v(xadc.vgn) - v(xadc.xcdacn.$plate))
+  let vgd_samp = (worst gt vgd_samp)*worst + (worst le vgd_samp)*vgd_samp
+end
+
+let i_vdd = vvdd#branch
+let i_vref = vvref#branch
+let c3p = v(xadc.intp)
+let c3n = v(xadc.intn)
+let ns1 = v(xadc.ns1)
+set wr_vecnames
+set wr_singlescale
+wrdata conv.txt level_vinp level_vinn level_vref level_vdd valid ns1 c3p c3n i_vdd i_vref vgd_samp
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ v(xadc.topp) v(xadc.topn) v(xadc.vgp) v(xadc.vgtop) v(xadc.comp) v(xadc.outn) v(xadc.clkc)
++ v(xadc.samp) v(xadc.ns0)
+.endc
+
+.end

@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers worked concrete
+cases through the architecture (headroom, range, stability and start-up at the
+worst corner, the logic's sequence, the CPU time of the longest run) and reported
+only faults they could show. Each finding below has a fix in the design or a
+stated reason for none, and names the bench, row or test that covers it. A part
+that is not built yet says so, and stands on the pending list in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - C2 = 3C with C1 = C3 = C puts the zero at 0.25 and needs g = 4/3, not a
+       zero near 0.75.
+     - blocks ntf_zero
+     - C2 = C/3, so p = b = 0.75 and g = 4, as in the signal-flow analysis of
+       the first-order loop ("Fully-Passive Switched-Capacitor Techniques for
+       High Performance SAR ADC Design", section 4.2).
+     - ntf_zero and ntf_zero_mismatch rows (bench ntf_zero).
+   * - R2
+     - The comparator pairs see different common modes (top plates 0.61 V,
+       C3 at 0.80 V after a reset to vref). With a shared tail g reaches 6 to 8
+       at ss, -20 C, and above 10 in the first conversions, which is unstable.
+     - blocks loop_stability, conversion_dc
+     - C2 is cleared by shorting C2p to C2n. A divider of kit resistors, on
+       only during reset, presets C2 and C3 to 0.76 vref with zero difference.
+       The two pairs have separate tails sized 1:4.
+     - conv_dc prints C3's common mode in every conversion at every corner and
+       starts from reset with C2 and C3 discharged. The model bench that
+       extracts g at these common modes is not built yet.
+   * - R3
+     - Alike dummies in both arrays give a DAC of (D - 511.5) LSB, so conv_dc
+       reads 0.675 LSB low, or a gain of 1023/1024. The same offset biases a
+       small-step ntf_zero measurement.
+     - blocks conversion_dc, conversion_levels, ntf_zero
+     - The dummy samples vin and then sits at vss on the p side and at vref on
+       the n side (port dd). ntf_zero uses a step of at least 50 LSB and
+       successive differences.
+     - cdac_offset and cdac_gain rows (bench cdac_dc at D = 511, 512, 513);
+       conversion_levels at -0.95 and +0.95; tests/test_conv_post.py holds a
+       0.5 LSB DAC shift that must fail.
+   * - R4
+     - The DC budget did not close. A C3 droop reaches the code mean multiplied
+       by g, and the loop's 8-code mean spans -0.26 to +0.01 LSB over the
+       input's fractional position.
+     - blocks conversion_dc at ff, 85 C
+     - C3 differential leakage held to 0.5 nA and top plates to 2 nA. A
+       quarter-unit offset capacitor centres the loop bias to about
+       +-0.135 LSB. The allowances now total 0.455 LSB.
+     - ntf_zero holds C3 over one conversion and prints its drift (c3_drift
+       row); conv_dc prints C3's differential drift between ns1 events. The
+       model's pytest case against the input fraction is not built yet.
+   * - R5
+     - Boosted nodes reach 1.99 V (booster) and 2.25 V (bootstrap at
+       vin = 1.0 V) at ff, 1.32 V, so their pull-downs exceed the kit's 1.65 V.
+       A booster idling at vref leaves the top-plate switch conducting when
+       the MSB trial takes a top plate to 0.26 V.
+     - breaks the kit's voltage limit
+     - The limit is applied to abs(Vgs), abs(Vgd) and abs(Vds) of every device.
+       Each pull-down of a boosted node has an NMOS cascode with its gate at
+       vdd. Boosted gates idle at vss.
+     - device_stress row (bench stress at ff_1p32V_85C, vin 0.2 V and 1.0 V).
+   * - R6
+     - The power row needs OpenSTA power on a routed netlist that only the flow
+       bench made, and benches share no results.
+     - blocks power
+     - The logic is routed in the build, before signoff runs, and the power
+       post fails when the netlist is missing.
+     - Not built yet: the flow and the power post are pending. conv_levels
+       prints the analog part of the power only.
+   * - R7
+     - comp_noise with the comparator clock held high has no evaluation bias:
+       both pairs sit in triode and .noise is meaningless.
+     - blocks comparator_noise
+     - Bias taken at the transient's mid-integration point and held through
+       large bench inductors; .noise referred to the main pair with the
+       integrator pair at C3's level; noise bandwidth 1/(2 T_int) from the same
+       transient.
+     - comparator_noise row (bench comp_noise).
+   * - R8
+     - conv_levels as one run of 48 conversions takes 16 min of one core and
+       reaches the run limit at 37 s a conversion.
+     - costs CI margin
+     - One level a run (four runs of 12 conversions). The measured CPU time of
+       one conversion sets each long bench's minutes.
+     - conv_dc and conv_levels print cpu_s_per_conversion; the CI log gives
+       each bench's time.
+   * - R9
+     - The comparator needs about 1 pJ a decision for 250 uV and 40 kit
+       flip-flops take about 46 uW at 32 MHz, above the first power budget.
+     - costs margin
+     - Re-budgeted to 110 uW. The output register's clock is enabled only in
+       cycle 15.
+     - power row, pending until the logic is routed.
+   * - R10
+     - A weighted pair drawn 1x gives a pole of 0.5625, which sndr_osr8 does
+       not catch.
+     - planted fault tests little
+     - Keep it, and add a fault with the comparator's integrator inputs swapped
+       (g = -4, pole 1.5).
+     - Not built yet: both faults come with the model bench.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - At ff, 1.32 V a bit held at vss leaves its bottom plate at 0 V when the
+       drivers turn off. Lifting the sampling gate straight to vin + 1.25 V puts
+       up to 2.25 V across gate and drain until the plate has charged.
+     - breaks the kit's voltage limit
+     - The sampling gate rises in two steps: to about vdd at the start of
+       cycle 0 (samp1), so the bottom plates follow vin, then to the boosted
+       level half a cycle later (samp2).
+     - sampling_switch_stress row (conv_dc prints the worst Vgd and Vgs of the
+       sampling switches at every corner) and the device_stress row.
+   * - S2
+     - The reset had no minimum length. Two clock cycles leave C3 near 0.1 V,
+       and a bench that starts from the operating point hides the preset time.
+     - blocks conversion_dc from power-up
+     - rst_n must be low for at least 1 us. The preset divider settles C2 and
+       C3 from 0 V within that time at ss, 1.08 V, -20 C.
+     - conv_dc and conv_levels start with C2 and C3 discharged and apply
+       exactly that reset pulse.
