@@ -18,7 +18,8 @@ build/rtl/sar_cosim.vvp: $(RTL)
 
 # MAIN JOB: WHOLE CONVERTER AT TYPICAL ON THE DEFAULT DC INPUT
 convert: rtl
-	signoff sim signoff/nsadc.toml conv_dc --corner $(CORNER)
+	signoff sim signoff/nsadc.toml conv_dc --corner $(CORNER) --samples 0
+	@grep -h "codes" build/signoff/nsadc.sim.conv_dc/spec/conv_dc/$(CORNER)/post.log
 
 # GM/ID AND DELAY TABLES
 tables:

@@ -13,6 +13,7 @@ conv: whole converter from reset, 12 conversions of a DC input at level times fu
 * SUPPLY AND REFERENCE
 vvdd level_vdd 0 {vdd}
 rvdd level_vdd vdd 1
+rvss vss 0 1
 vvref level_vref 0 {vref}
 rvref level_vref vref 10
 
@@ -33,7 +34,7 @@ vrst rst_src 0 pwl(0 0 {trst} 0 {trst + 0.5n} {vdd})
 rrst rst_src rst_n 50
 
 xadc vinp vinn vref clk rst_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-+ vdd 0 nsadc
++ vdd vss nsadc
 
 * output loads
 ccode9 code9 0 5f
@@ -49,7 +50,9 @@ ccode0 code0 0 5f
 cvalid valid 0 5f
 
 * C2 AND C3 START DISCHARGED
+* The top plates float until the first sampling, so they start at vref.
 .ic v(xadc.xcore.xint.c2p)=0 v(xadc.xcore.xint.c2n)=0 v(xadc.intp)=0 v(xadc.intn)=0
+.ic v(xadc.topp)={vref} v(xadc.topn)={vref}
 
 * The whole-converter runs take reltol 1e-3. Against 1e-4 the residue after the
 * last bit moved by under 2 uV (0.001 LSB) in the first conversion at tt, at half
@@ -67,7 +70,7 @@ save xadc.xcdacp.bot4 xadc.xcdacp.bot3 xadc.xcdacp.bot2 xadc.xcdacp.bot1 xadc.xc
 save xadc.xcdacn.bot9 xadc.xcdacn.bot8 xadc.xcdacn.bot7 xadc.xcdacn.bot6 xadc.xcdacn.bot5
 save xadc.xcdacn.bot4 xadc.xcdacn.bot3 xadc.xcdacn.bot2 xadc.xcdacn.bot1 xadc.xcdacn.bot0 xadc.xcdacn.botd
 run
-rusage totaltime
+rusage time
 
 * worst gate-to-plate and gate-to-input voltage of the sampling switches
 let vgd_samp = abs(v(xadc.vgp) - v(vinp))

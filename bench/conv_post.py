@@ -92,11 +92,13 @@ def c3_drift(table, threshold):
     return np.array(drifts)
 
 
-def msb_droop(table, threshold):
+def msb_window_change(table, threshold):
     """Largest change of the top plates' difference while the comparator takes the MSB.
 
     The MSB decision is the first comparator clock after each ns1 pulse; the
-    window leaves 1 ns at each end for the clock edges.
+    window leaves 1 ns at each end for the clock edges. The figure holds the
+    leakage of the off top-plate switches and the comparator's kickback, which
+    returns when the comparator resets.
     """
     time = table["time"]
     diff = table["xadc.topn"] - table["xadc.topp"]
@@ -105,7 +107,7 @@ def msb_droop(table, threshold):
     falls = time[np.nonzero(clkc[:-1] & ~clkc[1:])[0] + 1]
     ns1 = table["ns1"] > threshold
     ns1_ends = time[np.nonzero(ns1[:-1] & ~ns1[1:])[0] + 1]
-    droops = []
+    changes = []
     for end in ns1_ends:
         rise = rises[rises > end]
         if not len(rise):
@@ -113,8 +115,8 @@ def msb_droop(table, threshold):
         fall = falls[falls > rise[0]]
         if not len(fall):
             continue
-        droops.append(sample(time, diff, fall[0] - 1e-9) - sample(time, diff, rise[0] + 1e-9))
-    return np.array(droops)
+        changes.append(sample(time, diff, fall[0] - 1e-9) - sample(time, diff, rise[0] + 1e-9))
+    return np.array(changes)
 
 
 def analyse(table, cpu_seconds=None):
@@ -146,9 +148,9 @@ def analyse(table, cpu_seconds=None):
         figures["c3_drift_max_uv"] = float(np.max(np.abs(drifts)) * 1e6)
         figures["c3_drift_lsb"] = float(np.max(np.abs(drifts)) * G_WEIGHT / lsb)
 
-    droops = msb_droop(table, threshold)
-    if len(droops):
-        figures["msb_droop_uv"] = float(np.max(np.abs(droops)) * 1e6)
+    changes = msb_window_change(table, threshold)
+    if len(changes):
+        figures["msb_window_change_uv"] = float(np.max(np.abs(changes)) * 1e6)
 
     if "vgd_samp" in table:
         figures["vgd_samp_max_v"] = float(np.max(np.abs(table["vgd_samp"])))

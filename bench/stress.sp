@@ -77,9 +77,9 @@ xtps tps vgtop vref vdd vss booster
 xcdacp topp vinp vgp vgtop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss vss samp vref vdd vss cdac
 xcdacn topn vinn vgn vgtop dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vdd samp vref vdd vss cdac
 
-* comparator input, estimated
-ccmpp topp vss 30f
-ccmpn topn vss 30f
+* comparator main pair, 36u x 0.5u of gate, estimated
+ccmpp topp vss 150f
+ccmpn topn vss 150f
 
 * The top plates have no DC path while tps is low.
 .ic v(topp)={vref} v(topn)={vref}

@@ -125,13 +125,13 @@ def test_c3_drift(tmp_path):
     assert figures["c3_drift_lsb"] == pytest.approx(0.5e-3 * 4 / LSB, rel=1e-3)
 
 
-def test_msb_droop(tmp_path):
+def test_msb_window_change(tmp_path):
     codes = [205] * 12
     synthetic_run(tmp_path, codes, -0.6 * VREF, droop=200e-6)
     status, figures = run_post(tmp_path)
     assert status == 0
     # 200 uV over the 16 ns window, read 1 ns inside each end
-    assert figures["msb_droop_uv"] == pytest.approx(200 * 14 / 16, rel=1e-3)
+    assert figures["msb_window_change_uv"] == pytest.approx(200 * 14 / 16, rel=1e-3)
 
 
 def test_missing_file_fails(tmp_path):
