@@ -54,10 +54,8 @@ cvalid valid 0 5f
 .ic v(xadc.xcore.xint.c2p)=0 v(xadc.xcore.xint.c2n)=0 v(xadc.intp)=0 v(xadc.intn)=0
 .ic v(xadc.topp)={vref} v(xadc.topn)={vref}
 
-* The whole-converter runs take reltol 1e-3. Against 1e-4 the residue after the
-* last bit moved by under 2 uV (0.001 LSB) in the first conversion at tt, at half
-* the CPU time.
-.options reltol=1e-3
+* reltol stays at 1e-4. At 1e-3 the runs took half the CPU time, but about one
+* in three stopped with "timestep too small" as the comparator's latch fired.
 .tran 1n {tstop} 0 5n
 
 .control

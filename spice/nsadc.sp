@@ -12,8 +12,9 @@
 * the bridge ramp. The ramps are the 20-80 % output transitions of the same
 * table entry (0.103 ns, 0.079 ns) taken to 0-100 %.
 * The input bridges switch at vdd/2 with no unknown band. The kit buffer ahead
-* of each one carries the input delay, so the bridges add only 1 ps.
-.model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* of each one carries its own delay, and the bridge adds that of the logic's
+* first gate, about 50 ps (inv ff table, 0.5 um into 10 fF).
+.model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 .model sar_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.17n t_fall=0.13n
 
 * inputs
