@@ -94,6 +94,9 @@ coutn outn vss 5f
 
 .include $ROOT/spice/core.sp
 
+
+* The top plates float until the first sampling, so they start at vref.
+.ic v(topp)={vref} v(topn)={vref}
 .tran 50p {tb + 6*tclk}
 
 .control

@@ -89,6 +89,9 @@ coutn outn vss 5f
 
 .include $ROOT/spice/core.sp
 
+
+* The top plates float until the first sampling, so they start at vref.
+.ic v(topp)={vref} v(topn)={vref}
 .tran 1n {t3 + tconv + 2*tclk + 1n}
 
 .control

@@ -23,6 +23,24 @@ voltage through a second input pair four times the main pair. The target is 68 d
 
 @RESULTS@
 
+## Blocks
+
+| leaf | ports | contents |
+|---|---|---|
+| bootstrap | vin samp1 samp2 vg vdd vss | constant-Vgs gate generator of one side's sampling switches; samp1 takes the gate to about vdd, samp2 boosts it to about vin + 0.92 vdd |
+| booster | phi vg vref vdd vss | gate booster for switches on mid-rail nodes, about vref + 0.93 vdd when on, vss when idle |
+| cdac | top vin vg vgtop d9..d0 dd do samp vref vdd vss | one side's array of 1024 units with its bit drivers, sampling switches, top-plate reset switch, dummy and quarter-unit offset capacitor |
+| comparator | inp inn intp intn clkc outp outn vdd vss | integrating preamplifier with the main pair and a 4x integrator pair on separate tails, StrongARM latch, SR latch |
+| integrator | topp topn intp intn vg0 vg1 vgc rst vref vdd vss | C2 (two units a side) and C3 (six units a side), the ns0, ns1 and C2-clear switches, and the reset-only preset divider |
+
+core.sp holds the comparator and the integrator (the part to be drawn), and nsadc.sp holds
+the whole converter: both sampling sides, four boosters, the core, the kit's stdcell buffers
+between the logic and the blocks, decoupling on vdd and vref, and the logic as a d_cosim
+instance running rtl/sar_logic.sv in Icarus. The conversion sequence is 16 clock cycles:
+sampling in cycles 0 to 2 (the top plates open at the falling edge of cycle 2), the trial
+code at the falling edge of cycle 3, bits 9 to 0 in cycles 4 to 13, ns0 in cycle 14, the
+output register in cycle 15 and ns1 in the first half of the next cycle 0.
+
 ## Ports
 
 | pin | direction | value |
