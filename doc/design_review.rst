@@ -71,6 +71,11 @@ Findings of the first review
        Each pull-down of a boosted node has an NMOS cascode with its gate at
        vdd. Boosted gates idle at vss.
      - device_stress row (bench stress at ff_1p32V_85C, vin 0.2 V and 1.0 V).
+       conv_dc and conv_levels print msb_window_change_uv, the change of the
+       top plates' difference over the MSB decision. It holds the comparator's
+       kickback as well (3.3 mV at +-0.95 of full scale), so it does not yet
+       isolate the switch leakage; a cdac block run outside the benches gave
+       0.05 nA or less at ff, 85 C.
    * - R6
      - The power row needs OpenSTA power on a routed netlist that only the flow
        bench made, and benches share no results.

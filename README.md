@@ -21,7 +21,41 @@ voltage through a second input pair four times the main pair. The target is 68 d
 
 ## Results
 
-@RESULTS@
+All figures below come from the schematic (transistor netlists with estimated wire loads and
+junction areas); nothing is drawn or extracted yet and the model is not built yet. They were
+made by `signoff run signoff/nsadc.toml` in a clean clone of commit b49bd34, the check run
+before landing (run A), and by `signoff sim` of single benches (run B, after the block
+benches started their top plates at vref).
+
+| row | limit | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C | run |
+|---|---|---|---|---|---|
+| conversion_dc, error of the 8-code mean at -0.6 FS | 0.5 LSB | 0.050 | 0.050 | 0.075 | A |
+| conversion_levels at -0.95, -0.3, 0.3, 0.95 FS | 0.5 LSB | 0.100, 0.025, 0.025, 0.100 | | | A |
+| comparator_noise, estimate from .noise | 250 uV rms | 158 | 118 | 218 | A |
+| comparator_decision, 0.48 mV input | 10 ns | 4.78 | 7.11 | 3.57 | A (tt, ff), B (ss) |
+| ntf_zero | 0.705 to 0.795 | 0.7524 | 0.7523 | 0.7527 | A |
+| ntf_zero_mismatch, 30 samples | 0.705 to 0.795 | 0.7522 to 0.7525 | | | A |
+| logic_bench, logic_reset | 0 | 0, 0 | | | A |
+| power, analog part only (logic not routed) | 150 uW | 53.6 to 61.7 | 60.6 | 64.2 | A |
+| cdac_offset (project row) | 0 to 0.25 LSB | 0.1249 | 0.1236 | 0.1256 | A |
+| cdac_gain (project row) | 0.99 to 1.01 | 1.0000 | 1.0001 | 1.0000 | A |
+| device_stress at vin 0.2 and 1.0 V (project row) | 1.65 V | | | 1.507, 1.509 | A |
+| sampling_switch_stress (project row) | 1.65 V | 1.289 | 1.279 | 1.278 | A |
+| c3_drift over one conversion (project row) | 0.1 LSB | 0.0001 | 0.00003 | 0.0017 | A |
+
+C3's common mode, printed by conv_dc after each conversion, stays between 0.605 V and
+0.611 V at all three corners (run A), so both comparator pairs work at the top plates'
+level. One whole-converter conversion takes about 84 s of CPU at tt and at ss with eight
+such runs sharing the machine (run A); the seven long runs took about 17 minutes each, and
+`make test` took 18 minutes on 8 cores.
+
+![Two conversions at tt, -0.6 of full scale](doc/conv_dc_tt.png)
+
+The plot (doc/conv_dc_tt.png, made by doc/plot_conv.py from the conv_dc run at
+tt_1p20V_27C of run A) shows conversions 5 and 6: the sampling gate rising in two steps, the
+top-plate reset opening before the input switches, the top plates settling from the MSB
+trial to 0.61 V, the comparator's kickback on C3 returning after each decision, and code 205
+with its valid strobe.
 
 ## Blocks
 
