@@ -47,7 +47,7 @@ C3's common mode, printed by conv_dc after each conversion, stays between 0.605 
 0.611 V at all three corners (run A), so both comparator pairs work at the top plates'
 level. One whole-converter conversion takes about 84 s of CPU at tt and at ss with eight
 such runs sharing the machine (run A); the seven long runs took about 17 minutes each, and
-`make test` took 18 minutes on 8 cores.
+`make test` took 18 minutes on 8 cores. A second clean-clone check at commit c987f44 gave the same conversion errors, 73 to 75 s of CPU a conversion, and `make test` in 16 minutes.
 
 ![Two conversions at tt, -0.6 of full scale](doc/conv_dc_tt.png)
 
