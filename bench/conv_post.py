@@ -18,8 +18,8 @@ BITS = 10
 G_WEIGHT = 4.0
 
 REQUIRED = ["time", "level_vinp", "level_vinn", "level_vref", "level_vdd", "valid",
-            "ns1", "c3p", "c3n", "i_vdd", "i_vref", "xadc.topp", "xadc.topn",
-            "xadc.clkc"] + [f"code{k}" for k in range(BITS)]
+            "ns1", "c3p", "c3n", "i_vdd", "i_vref", "vgd_samp", "xadc.topp",
+            "xadc.topn", "xadc.clkc"] + [f"code{k}" for k in range(BITS)]
 
 
 class PostError(Exception):
@@ -59,6 +59,10 @@ def rising_edges(time, signal, threshold):
     return time[index]
 
 
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
+
+
 def sample(time, signal, at):
     return np.interp(at, time, signal)
 
@@ -81,9 +85,8 @@ def c3_drift(table, threshold):
     """C3 differential change between the end of one ns1 pulse and the start of the next."""
     time = table["time"]
     diff = table["c3p"] - table["c3n"]
-    ns1 = table["ns1"] > threshold
-    starts = time[np.nonzero(~ns1[:-1] & ns1[1:])[0] + 1]
-    ends = time[np.nonzero(ns1[:-1] & ~ns1[1:])[0] + 1]
+    starts = rising_edges(time, table["ns1"], threshold)
+    ends = falling_edges(time, table["ns1"], threshold)
     drifts = []
     for end in ends:
         following = starts[starts > end]
@@ -102,11 +105,9 @@ def msb_window_change(table, threshold):
     """
     time = table["time"]
     diff = table["xadc.topn"] - table["xadc.topp"]
-    clkc = table["xadc.clkc"] > threshold
-    rises = time[np.nonzero(~clkc[:-1] & clkc[1:])[0] + 1]
-    falls = time[np.nonzero(clkc[:-1] & ~clkc[1:])[0] + 1]
-    ns1 = table["ns1"] > threshold
-    ns1_ends = time[np.nonzero(ns1[:-1] & ~ns1[1:])[0] + 1]
+    rises = rising_edges(time, table["xadc.clkc"], threshold)
+    falls = falling_edges(time, table["xadc.clkc"], threshold)
+    ns1_ends = falling_edges(time, table["ns1"], threshold)
     changes = []
     for end in ns1_ends:
         rise = rises[rises > end]
@@ -152,8 +153,7 @@ def analyse(table, cpu_seconds=None):
     if len(changes):
         figures["msb_window_change_uv"] = float(np.max(np.abs(changes)) * 1e6)
 
-    if "vgd_samp" in table:
-        figures["vgd_samp_max_v"] = float(np.max(np.abs(table["vgd_samp"])))
+    figures["vgd_samp_max_v"] = float(np.max(np.abs(table["vgd_samp"])))
 
     window = (time >= valid_edges[-AVERAGED - 1]) & (time <= valid_edges[-1])
     power = -(table["i_vdd"] * table["level_vdd"] + table["i_vref"] * table["level_vref"])

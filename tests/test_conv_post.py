@@ -58,6 +58,7 @@ def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0
         window = (time >= start) & (time < start + 16e-9)
         columns["xadc.topn"][window] += droop * (time[window] - start) / 16e-9
         columns["xadc.topn"][time >= start + 16e-9] += droop
+    columns["vgd_samp"] = np.full_like(time, 1.25)
     columns["i_vdd"] = np.full_like(time, -50e-6)
     columns["i_vref"] = np.full_like(time, -10e-6)
     for bit in range(10):
@@ -92,6 +93,7 @@ def test_known_codes(tmp_path):
     assert figures["error_lsb"] == pytest.approx(0.2, abs=1e-6)
     assert figures["analog_power_uw"] == pytest.approx(1.2 * 50 + 0.8 * 10, rel=1e-3)
     assert figures["cpu_s_per_conversion"] == pytest.approx(2.0)
+    assert figures["vgd_samp_max_v"] == pytest.approx(1.25)
 
 
 def test_input_sign(tmp_path):
