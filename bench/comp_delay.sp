@@ -92,7 +92,6 @@ xcore topp topn clkc outp outn vss vss vss rst intp intn vref vdd vss core
 coutp outp vss 5f
 coutn outn vss 5f
 
-.include $ROOT/spice/core.sp
 
 
 * The top plates float until the first sampling, so they start at vref.

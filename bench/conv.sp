@@ -56,6 +56,9 @@ cvalid valid 0 5f
 
 * reltol stays at 1e-4. At 1e-3 the runs took half the CPU time, but about one
 * in three stopped with "timestep too small" as the comparator's latch fired.
+* ngspice cuts trtol to 1 whenever XSPICE devices are present; xtrtol puts it back
+* to 7. KLU is set here only, because it breaks .noise in the block benches.
+.options xtrtol=7 klu
 .tran 1n {tstop} 0 5n
 
 .control
@@ -68,7 +71,7 @@ save xadc.xcdacp.bot4 xadc.xcdacp.bot3 xadc.xcdacp.bot2 xadc.xcdacp.bot1 xadc.xc
 save xadc.xcdacn.bot9 xadc.xcdacn.bot8 xadc.xcdacn.bot7 xadc.xcdacn.bot6 xadc.xcdacn.bot5
 save xadc.xcdacn.bot4 xadc.xcdacn.bot3 xadc.xcdacn.bot2 xadc.xcdacn.bot1 xadc.xcdacn.bot0 xadc.xcdacn.botd
 run
-rusage time
+rusage time accept rejected
 
 * worst gate-to-plate and gate-to-input voltage of the sampling switches
 let vgd_samp = abs(v(xadc.vgp) - v(vinp))

@@ -120,7 +120,7 @@ def msb_window_change(table, threshold):
     return np.array(changes)
 
 
-def analyse(table, cpu_seconds=None):
+def analyse(table, usage=None):
     time = table["time"]
     vdd = float(np.median(table["level_vdd"]))
     vref = float(np.median(table["level_vref"]))
@@ -160,26 +160,37 @@ def analyse(table, cpu_seconds=None):
     figures["analog_power_uw"] = float(np.trapezoid(power[window], time[window])
                                        / (time[window][-1] - time[window][0]) * 1e6)
 
-    if cpu_seconds is not None:
-        figures["cpu_s_per_conversion"] = cpu_seconds / CONVERSIONS
+    if usage is not None:
+        figures["cpu_s_per_conversion"] = usage["cpu_s"] / CONVERSIONS
+        figures["accepted_points"] = usage["accepted_points"]
+        figures["rejected_points"] = usage["rejected_points"]
     return codes, figures
 
 
-def read_cpu(path):
-    """Total analysis time from ngspice's rusage output."""
+RUSAGE = {"cpu_s": r"Total analysis time \(seconds\) = ([0-9.eE+-]+)",
+          "accepted_points": r"Accepted timepoints = ([0-9]+)",
+          "rejected_points": r"Rejected timepoints = ([0-9]+)"}
+
+
+def read_rusage(path):
+    """Analysis time and accepted and rejected time points from ngspice's rusage output."""
     if not path.is_file():
         raise PostError(f"{path} is missing")
-    match = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", path.read_text())
-    if not match:
-        raise PostError(f"{path}: no total analysis time")
-    return float(match.group(1))
+    text = path.read_text()
+    usage = {}
+    for name, pattern in RUSAGE.items():
+        match = re.search(pattern, text)
+        if not match:
+            raise PostError(f"{path}: no '{pattern.split(' ')[0]}' line of rusage")
+        usage[name] = float(match.group(1))
+    return usage
 
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         table = read_table(folder / "conv.txt")
-        codes, figures = analyse(table, read_cpu(folder / "run.log"))
+        codes, figures = analyse(table, read_rusage(folder / "run.log"))
     except PostError as err:
         print(f"conv_post: {err}", file=sys.stderr)
         return 1

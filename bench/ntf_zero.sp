@@ -87,7 +87,6 @@ xcore topp topn clkc outp outn vg0 vg1 vgc rst intp intn vref vdd vss core
 coutp outp vss 5f
 coutn outn vss 5f
 
-.include $ROOT/spice/core.sp
 
 
 * The top plates float until the first sampling, so they start at vref.

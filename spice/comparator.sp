@@ -68,10 +68,5 @@ xsn2 outn outp vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 xsn3 sn xp vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xsn4 outn outp sn vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* estimated wire load
-cwdp dp vss 5f
-cwdn dn vss 5f
-cwxp xp vss 2f
-cwxn xn vss 2f
 
 .ends comparator

@@ -67,13 +67,5 @@ xrb_c3n intn ab_c3n vss rppd w=1u l=170u
 xpda_c3n ab_c3n rst am_c3n vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpdb_c3n am_c3n rst vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* estimated wire load
-cwc2p c2p vss 10f
-cwc2n c2n vss 10f
-cwc3p intp vss 10f
-cwc3n intn vss 10f
-cwvg0 vg0 vss 5f
-cwvg1 vg1 vss 5f
-cwvgc vgc vss 5f
 
 .ends integrator

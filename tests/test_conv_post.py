@@ -68,7 +68,8 @@ def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0
     with open(folder / "conv.txt", "w") as out:
         out.write(" ".join(names) + "\n")
         np.savetxt(out, data, fmt="%.9e")
-    (folder / "run.log").write_text(f"No. of Data Rows : 1000\nTotal analysis time (seconds) = {cpu}\n")
+    (folder / "run.log").write_text(f"No. of Data Rows : 1000\nTotal analysis time (seconds) = {cpu}\n"
+                                    "Accepted timepoints = 5000\nRejected timepoints = 300\n")
 
 
 def run_post(folder):
@@ -93,6 +94,8 @@ def test_known_codes(tmp_path):
     assert figures["error_lsb"] == pytest.approx(0.2, abs=1e-6)
     assert figures["analog_power_uw"] == pytest.approx(1.2 * 50 + 0.8 * 10, rel=1e-3)
     assert figures["cpu_s_per_conversion"] == pytest.approx(2.0)
+    assert figures["accepted_points"] == 5000
+    assert figures["rejected_points"] == 300
     assert figures["vgd_samp_max_v"] == pytest.approx(1.25)
 
 
@@ -162,5 +165,13 @@ def test_too_few_conversions_fails(tmp_path):
 def test_missing_cpu_fails(tmp_path):
     synthetic_run(tmp_path, [205] * 12, -0.6 * VREF)
     (tmp_path / "run.log").write_text("No. of Data Rows : 1000\n")
+    status, _ = run_post(tmp_path)
+    assert status != 0
+
+
+def test_missing_rejected_points_fails(tmp_path):
+    synthetic_run(tmp_path, [205] * 12, -0.6 * VREF)
+    text = (tmp_path / "run.log").read_text().replace("Rejected timepoints = 300\n", "")
+    (tmp_path / "run.log").write_text(text)
     status, _ = run_post(tmp_path)
     assert status != 0
