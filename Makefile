@@ -5,7 +5,7 @@ CORNER ?= tt_1p20V_27C
 
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all rtl tables convert test pytest signoff logic clean
+.PHONY: all rtl layout tables convert powerup test pytest signoff logic clean
 
 all: rtl convert
 
@@ -17,21 +17,33 @@ build/rtl/sar_cosim.vvp: $(RTL)
 	iverilog -g2012 -s sar_cosim -o $@ $(RTL)
 
 # MAIN JOB: WHOLE CONVERTER AT TYPICAL ON THE DEFAULT DC INPUT
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/nsadc.toml conv_dc --corner $(CORNER) --samples 0
 	@grep -h "codes" build/signoff/nsadc.sim.conv_dc/spec/conv_dc/$(CORNER)/post.log
+
+# POWER-UP FROM 0 V SUPPLIES AT THE SLOW CORNER
+powerup: rtl layout
+	signoff sim signoff/nsadc.toml conv_dc --corner ss_1p08V_m20C --samples 0 --at tramp=1e-6 --out build/powerup
+	@grep -h "codes" build/powerup/spec/conv_dc/ss_1p08V_m20C/post.log
+
+# DRAWN CORE
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 # GM/ID AND DELAY TABLES
 tables:
 	$(PYTHON) tables/make_tables.py build/tables
 
 # TESTS AND SIGN-OFF
-test: rtl pytest signoff
+test: rtl layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -3,7 +3,8 @@ conv: whole converter from reset, 12 conversions of a DC input at level times fu
 
 .param level=-0.6
 .param tclk=31.25n
-.param trst=1u
+.param tramp=0
+.param trst={tramp + 1u}
 .param nconv=12
 .param tstop={trst + nconv*16*tclk + 120n}
 
@@ -11,10 +12,11 @@ conv: whole converter from reset, 12 conversions of a DC input at level times fu
 .model sar_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"] delay=0.18n
 
 * SUPPLY AND REFERENCE
-vvdd level_vdd 0 {vdd}
+* A power-up run sets tramp, so both ramp from 0 V and every node starts at 0 V.
+vvdd level_vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {tramp + 1p} {vdd})
 rvdd level_vdd vdd 1
 rvss vss 0 1
-vvref level_vref 0 {vref}
+vvref level_vref 0 pwl(0 {tramp > 0 ? 0 : vref} {tramp + 1p} {vref})
 rvref level_vref vref 10
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
@@ -52,13 +54,12 @@ cvalid valid 0 5f
 * C2 AND C3 START DISCHARGED
 * The top plates float until the first sampling, so they start at vref.
 .ic v(xadc.xcore.xint.c2p)=0 v(xadc.xcore.xint.c2n)=0 v(xadc.intp)=0 v(xadc.intn)=0
-.ic v(xadc.topp)={vref} v(xadc.topn)={vref}
+.ic v(xadc.topp)={tramp > 0 ? 0 : vref} v(xadc.topn)={tramp > 0 ? 0 : vref}
 
 * reltol stays at 1e-4. At 1e-3 the runs took half the CPU time, but about one
 * in three stopped with "timestep too small" as the comparator's latch fired.
-* ngspice cuts trtol to 1 whenever XSPICE devices are present; xtrtol puts it back
-* to 7. KLU is set here only, because it breaks .noise in the block benches.
-.options xtrtol=7 klu
+* trtol stays at the 1 that ngspice sets for XSPICE devices. With xtrtol=7 three
+* runs in seven stopped with "timestep too small" as a latch fired.
 .tran 1n {tstop} 0 5n
 
 .control

@@ -49,3 +49,50 @@ The deck asked for a 50 ps print step, which ngspice also takes as the largest
 time step, so the 7.1 us run needed at least 142,000 steps of about 520 PSP
 devices. The deck now gives a 5 ns largest step and lets the truncation-error
 control place the points, and the bench's limit is 30 minutes.
+
+xtrtol restored, runs stopped
+-----------------------------
+
+ngspice cuts trtol from 7 to 1 whenever XSPICE devices are in the circuit, and
+`.option xtrtol=7` puts it back. We tried it on the whole-converter deck with
+and without KLU. Both runs of each set started together from commit b5298ad
+with seven runs sharing the 8 cores (the old options in /work/runs/l1_old, the
+new in /work/runs/l1_new, the same circuit with its estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - trtol 1, sparse (kept)
+     - xtrtol=7, KLU
+   * - conv_dc tt
+     - 70.3 s a conversion, 77,250 accepted and 28,382 rejected points, mean 204.75
+     - 41.3 s, 40,726 and 14,418, mean 204.75
+   * - conv_dc ss
+     - 69.7 s, 76,036 and 28,484, mean 204.75
+     - 41.8 s, 40,023 and 15,084, mean 204.75
+   * - conv_dc ff
+     - 70.0 s, 75,542 and 28,130, mean 204.875
+     - stopped at 5.95 us
+   * - conv_levels -0.95
+     - 69.4 s, mean 25.5
+     - 44.1 s, mean 25.625
+   * - conv_levels -0.3
+     - 70.2 s, mean 358.375
+     - stopped at 4.36 us
+   * - conv_levels 0.3
+     - 68.7 s, mean 665.625
+     - 42.3 s, mean 665.625
+   * - conv_levels 0.95
+     - 67.0 s, mean 998.5
+     - stopped at 3.39 us
+
+Three runs of seven stopped with "timestep too small" (a step of 6.25e-21 s),
+each 3.5 to 5 ns after a comparator clock edge while the latch was
+regenerating from an input of a few mV, and the mean at -0.95 of full scale
+moved from 25.5 to 25.625. xtrtol=7 on the sparse solver stopped the 0.95 run
+too, at 3.86 us. The codes of the runs that finished differ only in the
+position of the odd code (tt: 204 205 205 205 205 204 205 205 205 205 204 205
+with trtol 1, 204 205 205 205 204 205 205 205 205 204 205 205 with xtrtol).
+The whole-converter deck therefore keeps trtol 1, and each long bench keeps
+30 minutes for about 70 s of CPU a conversion.
