@@ -51,9 +51,11 @@ ccode1 code1 0 5f
 ccode0 code0 0 5f
 cvalid valid 0 5f
 
-* C2 AND C3 START DISCHARGED
-* The top plates float until the first sampling, so they start at vref.
-.ic v(xadc.xcore.xint.c2p)=0 v(xadc.xcore.xint.c2n)=0 v(xadc.intp)=0 v(xadc.intn)=0
+* C3 STARTS DISCHARGED
+* C2 lies inside the drawn core, whose extracted nets an .ic of this deck cannot name, so it
+* starts at the preset level. C3 is the slower of the two to preset, and the power-up run
+* starts both at 0 V. The top plates float until the first sampling, so they start at vref.
+.ic v(xadc.intp)=0 v(xadc.intn)=0
 .ic v(xadc.topp)={tramp > 0 ? 0 : vref} v(xadc.topn)={tramp > 0 ? 0 : vref}
 
 * reltol stays at 1e-4. At 1e-3 the runs took half the CPU time, but about one
