@@ -1,4 +1,4 @@
-cdac_dc: DAC offset and gain of both arrays with their bootstraps and the top-plate booster
+cdac_dc: DAC offset, gain and mid-scale step of both arrays, loaded by the core
 
 * Two samplings 7 cycles apart, each with the phases of a conversion (cycle 0 at 40 ns and at
 * 258.75 ns). The first samples zero input and tries D = 512, 511 and 513, the second samples
@@ -77,9 +77,16 @@ xtps tps vgtop vref vdd vss booster
 xcdacp topp vinp vgp vgtop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss vss samp vref vdd vss cdac
 xcdacn topn vinn vgn vgtop dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vdd samp vref vdd vss cdac
 
-* comparator main pair, 36u x 0.5u of gate, estimated
-ccmpp topp vss 150f
-ccmpn topn vss 150f
+* CORE
+* The comparator clock and the integrator switches stay low, so the top plates see the main
+* pair and the ns0 switches as in a conversion. rst is high through the operating point,
+* which presets C2 and C3, and falls before the first sampling so the divider draws no
+* current from vref while the DAC levels are read.
+vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+rrst rst_src rst 50
+xcore topp topn vss outp outn vss vss vss rst intp intn vref vdd vss core
+coutp outp vss 5f
+coutn outn vss 5f
 
 * The top plates have no DC path while tps is low.
 .ic v(topp)={vref} v(topn)={vref}
@@ -121,6 +128,17 @@ if (v512 > mark) & (v511 > mark) & (v513 > mark) & (wstep > mark)
   echo "gain = $&gain"
 else
   echo "gain not measured"
+end
+
+* MID-SCALE STEP
+* The step is read in the LSB of the sampled 64 LSB input, so it carries the mismatch of
+* bit 9 against bits 8 to 0 and not that of the reference.
+if (v512 > mark) & (v511 > mark) & (w512 > mark)
+  let lsb_in = (w512 - v512)/64
+  let mid_step_lsb = (v511 - v512)/lsb_in
+  echo "mid_step_lsb = $&mid_step_lsb"
+else
+  echo "mid_step_lsb not measured"
 end
 .endc
 

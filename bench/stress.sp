@@ -77,9 +77,14 @@ xtps tps vgtop vref vdd vss booster
 xcdacp topp vinp vgp vgtop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss vss samp vref vdd vss cdac
 xcdacn topn vinn vgn vgtop dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vdd samp vref vdd vss cdac
 
-* comparator main pair, 36u x 0.5u of gate, estimated
-ccmpp topp vss 150f
-ccmpn topn vss 150f
+* CORE
+* clkc and the integrator switches stay low. rst presets C2 and C3 through the operating
+* point and falls before the first sampling.
+vrst rst_src 0 pwl(0 {vdd} 20n {vdd} 20.5n 0)
+rrst rst_src rst 50
+xcore topp topn vss outp outn vss vss vss rst intp intn vref vdd vss core
+coutp outp vss 5f
+coutn outn vss 5f
 
 * The top plates have no DC path while tps is low.
 .ic v(topp)={vref} v(topn)={vref}
