@@ -1,4 +1,4 @@
-comp_noise: comparator noise referred to the main input, an estimate from .noise at the mid-integration bias
+comp_noise: comparator noise referred to the main input and the weight g of the integrator input, core at the mid-integration bias
 
 * A transient of one decision gives the integration time T_int (clkc edge to the first latch
 * node reaching 10 % of vdd) and the preamp outputs at T_int/2. The outputs are then held at
@@ -9,27 +9,33 @@ comp_noise: comparator noise referred to the main input, an estimate from .noise
 .param cm={0.76*vref}
 .param vmain=0.5m
 
-* SUPPLY
+* SUPPLY AND REFERENCE
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
 vss vss 0 0
+vvref vref_src 0 {vref}
+rvref vref_src vref 10
 
 * INPUTS
-* Both pairs sit at the top plates' conversion level, which is also C3's preset level.
+* Both pairs sit at the top plates' conversion level, which is also C3's preset level. The
+* core takes topn and intn as the positive inputs of its two pairs, so the AC drives are on
+* those ports and g reads -4 when the integrator inputs are wired the wrong way round.
 vcm cm_src 0 {cm}
-vsig inp sigp dc {vmain/2} ac 1
+vsig topn sigp dc {vmain/2} ac 1
 rsigp sigp cm_src 10
-vsign inn sign dc {-vmain/2}
+vsign topp sign dc {-vmain/2}
 rsign sign cm_src 10
-vint intp intn_src dc 0 ac 0
-rintp intn_src cm_src 10
-rintn intn cm_src 10
+vint intn intn_src dc 0 ac 0
+rintn intn_src cm_src 10
+rintp intp cm_src 10
 
 * CLOCK
 vclkc clkc_src 0 dc 0 pulse(0 {vdd} 5n 0.5n 0.5n 15.125n 31.25n)
 rclkc clkc_src clkc 50
 
-xcmp inp inn intp intn clkc outp outn vdd vss comparator
+* CORE
+* Integrator switches open and the preset divider off, as between ns events.
+xcore topp topn clkc outp outn vss vss vss vss intp intn vref vdd vss core
 coutp outp vss 5f
 coutn outn vss 5f
 
@@ -39,17 +45,17 @@ coutn outn vss 5f
 * bias and would otherwise open the tails.
 vhp holdp 0 {vdd}
 lhp holdp hp 1
-rhp hp xcmp.dp 1e12
+rhp hp xcore.xcmp.dp 1e12
 vhn holdn 0 {vdd}
 lhn holdn hn 1
-rhn hn xcmp.dn 1e12
+rhn hn xcore.xcmp.dn 1e12
 vhe holde 0 {vdd}
-rhe holde xcmp.en 1e12
+rhe holde xcore.xcmp.en 1e12
 
 .tran 5p 25n
 
 .control
-save clkc xcmp.dp xcmp.dn xcmp.xp xcmp.xn vdd_src
+save clkc xcore.xcmp.dp xcore.xcmp.dn xcore.xcmp.xp xcore.xcmp.xn vdd_src
 run
 
 meas tran vsup find v(vdd_src) at=1n
@@ -60,8 +66,8 @@ let tc = mark
 let tx = mark
 let ty = mark
 meas tran tc when v(clkc)=half rise=1
-meas tran tx when v(xcmp.xp)=trip rise=1
-meas tran ty when v(xcmp.xn)=trip rise=1
+meas tran tx when v(xcore.xcmp.xp)=trip rise=1
+meas tran ty when v(xcore.xcmp.xn)=trip rise=1
 let tl = tx
 if (ty > 0) & ((ty < tx) | (tx < 0))
   let tl = ty
@@ -69,9 +75,9 @@ end
 if (tc > 0) & (tl > tc)
   let tint = tl - tc
   let tmid = tc + tint/2
-  meas tran vp find v(xcmp.dp) at=$&tmid
-  meas tran vn find v(xcmp.dn) at=$&tmid
-  meas tran vtrip find v(xcmp.dp) at=$&tl
+  meas tran vp find v(xcore.xcmp.dp) at=$&tmid
+  meas tran vn find v(xcore.xcmp.dn) at=$&tmid
+  meas tran vtrip find v(xcore.xcmp.dp) at=$&tl
   let tint_ns = tint*1e9
   let fnb = 1/(2*tint)
   set fnb = "$&fnb"
@@ -79,38 +85,52 @@ if (tc > 0) & (tl > tc)
   set fnb2 = "$&fnb2"
   echo "t_int_ns = $&tint_ns"
   echo "v_trip = $&vtrip"
+  set vp = "$&vp"
+  set vn = "$&vn"
 
   alter vclkc dc = $&vsup
-  alter vhp dc = $&vp
-  alter vhn dc = $&vn
+  alter vhp dc = $vp
+  alter vhn dc = $vn
   alter rhp = 1m
   alter rhn = 1m
   alter rhe = 1m
   delete all
   op
-  let gm_id = @n.xcmp.xm1p.nsg13_lv_nmos[gm]/@n.xcmp.xm1p.nsg13_lv_nmos[ids]
-  echo "gm_id_main = $&gm_id"
 
-  * weight of the integrator pair against the main pair at the same bias
-  ac lin 1 10meg 10meg
-  let amain = mag(v(xcmp.dp) - v(xcmp.dn))
-  set amain = "$&amain"
-  alter vsig acmag = 0
-  alter vint acmag = 1
-  ac lin 1 10meg 10meg
-  let aint = mag(v(xcmp.dp) - v(xcmp.dn))
-  let g = aint/$amain
-  echo "g = $&g"
+  * A hold that missed its net would leave the outputs elsewhere, and the figures with them.
+  let held = abs(v(xcore.xcmp.dp) - $vp) + abs(v(xcore.xcmp.dn) - $vn)
+  if held < 1m
+    * WEIGHT OF THE INTEGRATOR INPUT
+    ac lin 1 10meg 10meg
+    let amain = v(xcore.xcmp.dp) - v(xcore.xcmp.dn)
+    let mainre = real(amain)
+    let mainim = imag(amain)
+    set mainre = "$&mainre"
+    set mainim = "$&mainim"
+    alter vsig acmag = 0
+    alter vint acmag = 1
+    ac lin 1 10meg 10meg
+    let aint = v(xcore.xcmp.dp) - v(xcore.xcmp.dn)
+    let intre = real(aint)
+    let intim = imag(aint)
+    let mainre = $mainre
+    let mainim = $mainim
+    let g = (intre*mainre + intim*mainim)/(mainre^2 + mainim^2)
+    echo "g = $&g"
 
-  alter vsig acmag = 1
-  alter vint acmag = 0
-  noise v(xcmp.dp,xcmp.dn) vsig lin 2 $fnb $fnb2
-  setplot previous
-  let density = inoise_spectrum[0]
-  let density_nv = density*1e9
-  let vn_uv = density*sqrt($fnb)*1e6
-  echo "density_nv = $&density_nv"
-  echo "vn_uv = $&vn_uv"
+    * NOISE
+    alter vsig acmag = 1
+    alter vint acmag = 0
+    noise v(xcore.xcmp.dp,xcore.xcmp.dn) vsig lin 2 $fnb $fnb2
+    setplot previous
+    let density = inoise_spectrum[0]
+    let density_nv = density*1e9
+    let vn_uv = density*sqrt($fnb)*1e6
+    echo "density_nv = $&density_nv"
+    echo "vn_uv = $&vn_uv"
+  else
+    echo "vn_uv not measured: the holds did not reach the preamp outputs"
+  end
 else
   echo "vn_uv not measured: no latch trip in the transient"
 end
