@@ -2,10 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1p20V_27C
+JOBS ?= 2
 
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all rtl tables convert test pytest signoff logic clean
+.PHONY: all rtl tables convert test pytest signoff crossings logic clean
 
 all: rtl convert
 
@@ -36,6 +37,10 @@ signoff: rtl
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# CORNER CROSSINGS, OUTSIDE CI
+crossings:
+	signoff run bench/crossings.toml -j $(JOBS)
 
 logic: build/rtl/sar_logic_tb.vvp
 	vvp -n build/rtl/sar_logic_tb.vvp
