@@ -39,8 +39,10 @@ vclkc clkc_src 0 pwl(0 0 2n 0 2.5n {vdd})
 rclkc clkc_src clkc 50
 
 * CORE
-* Integrator switches open and the preset divider off, as between ns events.
-xcore topp topn clkc outp outn vss vss vss vss intp intn vref vdd vss core
+* Integrator switches open as between ns events. rst stays high, because C2 would
+* otherwise float and the operating point fails at ss, -20 C. The divider's current into
+* the 10 ohm input drives is too small to matter.
+xcore topp topn clkc outp outn vss vss vss vdd intp intn vref vdd vss core
 coutp outp vss 5f
 coutn outn vss 5f
 
