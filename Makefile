@@ -2,10 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1p20V_27C
+JOBS ?= 2
 
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all rtl layout tables convert powerup test pytest signoff logic clean
+.PHONY: all rtl layout tables convert powerup test pytest signoff crossings logic clean
 
 all: rtl convert
 
@@ -48,6 +49,10 @@ signoff: rtl layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# CORNER CROSSINGS, OUTSIDE CI
+crossings:
+	signoff run bench/crossings.toml -j $(JOBS)
 
 logic: build/rtl/sar_logic_tb.vvp
 	vvp -n build/rtl/sar_logic_tb.vvp
