@@ -51,7 +51,7 @@ signoff: rtl layout
 	done
 
 # CORNER CROSSINGS, OUTSIDE CI
-crossings:
+crossings: layout
 	signoff run bench/crossings.toml -j $(JOBS)
 
 logic: build/rtl/sar_logic_tb.vvp
