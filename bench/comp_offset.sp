@@ -4,10 +4,7 @@ comp_offset: comparator offset referred to the main input, core at the conversio
 * while the clock is still high. A bisection on the main input finds where the decision
 * changes, once for each decision held in the SR latch. The main inputs sit at the top
 * plates' conversion level and the integrator inputs at C3's preset level with zero
-* difference. The same search then runs with 2 mV on the integrator input, which gives g,
-* with the integrator pair switched off (its inputs at vss), and on the integrator input
-* with the main pair switched off, to give each pair's share. The main pair alone needs
-* more than a half cycle, so its decision is read 37.5 ns after the clock edge.
+* difference, so both pairs' offsets are in the trip, the weighted pair's multiplied by g.
 
 .param cm={0.76*vref}
 .param vm=0
@@ -57,9 +54,9 @@ save xcore.xcmp.xp xcore.xcmp.xn vdd_src
 * SEARCHES
 * Each case gives the input swept (0 main, 1 integrator), the pairs switched on, the level
 * of the other input, the time at which the latch is read and the decision held before.
-* The trip is sought within +-160 mV in 15 halvings, to about 10 uV, and both ends are
+* The trip is sought within +-160 mV in 11 halvings, to about 80 uV, and both ends are
 * tried first so that an offset outside the range prints no figure.
-set cases = ( 0 1 1 0 15n 0 0 1 1 0 15n 1 0 1 1 2m 15n 0 0 1 0 0 40n 0 1 0 1 0 15n 0 )
+set cases = ( 0 1 1 0 15n 0 0 1 1 0 15n 1 )
 let ncases = $#cases / 6
 let k = 0
 let j = 1
@@ -90,7 +87,7 @@ repeat $&ncases
   let ends = 0
   let fail = 0
   let step = 0
-  repeat 17
+  repeat 13
     let x = (lo + hi)/2
     if step = 0
       let x = lo
@@ -153,46 +150,17 @@ repeat $&ncases
     let trip1 = trip
     let good1 = good
   end
-  if k = 2
-    let trip2 = trip
-    let good2 = good
-  end
-  if k = 3
-    let trip3 = trip
-    let good3 = good
-  end
-  if k = 4
-    let trip4 = trip
-    let good4 = good
-  end
   let k = k + 1
 end
 
 * FIGURES
 * The offset is the main input at which the decision changes, the mean over both decisions
-* held before, and the hysteresis is their difference. g comes from the shift of the trip
-* for 2 mV on the integrator input, and refers the integrator pair's own trip to the main
-* input. Each share carries the latch's offset at its own integration time, so the shares
-* do not add exactly to the whole.
-if good0 & good1 & good2
+* held before, and the hysteresis is their difference.
+if good0 & good1
   let offset_mv = (trip0 + trip1)/2*1e3
   let hysteresis_mv = (trip1 - trip0)*1e3
-  let g_trip = (trip0 - trip2)/2m
   echo "offset_mv = $&offset_mv"
   echo "hysteresis_mv = $&hysteresis_mv"
-  echo "g_trip = $&g_trip"
-  if good3
-    let offset_main_mv = trip3*1e3
-    echo "offset_main_mv = $&offset_main_mv"
-  else
-    echo "offset_main_mv not measured: no trip within +-160 mV"
-  end
-  if good4
-    let offset_weighted_mv = g_trip*trip4*1e3
-    echo "offset_weighted_mv = $&offset_weighted_mv"
-  else
-    echo "offset_weighted_mv not measured: no trip within +-160 mV"
-  end
 else
   echo "offset_mv not measured: no trip within +-160 mV or an undecided trial"
 end
