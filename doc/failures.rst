@@ -55,9 +55,9 @@ xtrtol restored, runs stopped
 
 ngspice cuts trtol from 7 to 1 whenever XSPICE devices are in the circuit, and
 `.option xtrtol=7` puts it back. We tried it on the whole-converter deck with
-and without KLU. Both runs of each set started together from commit b5298ad
-with seven runs sharing the 8 cores (the old options in /work/runs/l1_old, the
-new in /work/runs/l1_new, the same circuit with its estimated wire loads).
+and without KLU, on the schematic of commit b5298ad with its estimated wire
+loads. Each set was seven `signoff sim` runs of conv_dc and conv_levels
+sharing the 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +96,77 @@ position of the odd code (tt: 204 205 205 205 205 204 205 205 205 205 204 205
 with trtol 1, 204 205 205 205 204 205 205 205 205 204 205 205 with xtrtol).
 The whole-converter deck therefore keeps trtol 1, and each long bench keeps
 30 minutes for about 70 s of CPU a conversion.
+
+IHP PCell traps met while drawing the core
+------------------------------------------
+
+- `via_stack` stopped with "'>' not supported between instances of 'str' and
+  'int'" when its column and row counts were strings. They are passed as
+  integers.
+- `pya.DTrans(10, 0)` with integer arguments reads as rotation and mirror
+  codes, not as a displacement, so instances landed at the origin. Every
+  placement now gives `pya.DTrans(rotation, False, pya.DVector(x, y))`.
+- The nmos and pmos PCells leave each gate finger unconnected, and their
+  source and drain strips are 0.16 um wide. Every finger or poly bridge is
+  contacted by hand 0.14 to 0.54 um beyond the active area, and the strips
+  are widened to 0.30 um bars under Via1.
+- ntap1 also draws nBuLay 0.24 um around its active area, so it is kept at
+  least 0.5 um from P+ active.
+- Latch-up rule LU.b wants a substrate tap within 20 um of every NMOS, which
+  gave the comparator three ptap1 strips.
+
+Bent preset resistor extracted long
+-----------------------------------
+
+A bent rppd (b = 1) drawn with the PCell's l = 85 um was extracted by Magic as
+172.18 um, that is 2 l + 2 w + ps. The PCell needs l = 84.37 um for 170 um,
+which extracts at 170.92 um (0.54 % long), and the 49.5 um leg would extract
+about 1.9 % long and fail LVS. Both legs of every preset divider are drawn
+straight, and the 219.5 um divider chain sets the integrator's height of
+250 um.
+
+Metal2 spacing at gate contacts
+-------------------------------
+
+Four M2.b errors in the integrator came from Metal2 wires that, extended half
+their width past their end point, came within 0.15 um of a gate-contact pad.
+Those wires now start 0.15 to 0.2 um inside the bar. In the comparator a
+stacked-via landing between the two crossed drain buses had a 0.4 um Metal2
+pad 0.2 um from each bus. It is now a flat 0.29 um by 0.5 um pad.
+
+Unequal drain and gate buses in the comparator's pairs
+------------------------------------------------------
+
+Straight dp and dn buses loaded the preamplifier outputs with 45.19 fF and
+46.01 fF, because the dn bus ran beside the main pair's row. The buses now
+change places at the centre on a Metal3 link, which gives 42.90 fF and
+42.54 fF. In the same way the integrator-pair gate buses coupled 16.9 fF and
+6.9 fF to the weighted pair's tail node, which swings at every decision and
+would kick C3 differentially. Both gate-bus pairs now cross over at the
+centre (14.03 fF and 13.76 fF).
+
+Unset SR latch in the offset search
+-----------------------------------
+
+The first comp_offset read outp and outn 12.5 ns after the clock, before the
+main pair alone had decided, and so found a 20 mV trip. Decisions are now read
+on the latch nodes xp and xn. The SR latch also loads xp and xn unequally
+according to the decision it holds, which moves the trip by 0.10 to 0.13 mV,
+so the search presets it each way and reports the mean and the difference.
+
+Operating point of comp_noise at ss, -20 C
+------------------------------------------
+
+With rst low C2 floats, and at ss_1p08V_m20C both gmin and source stepping
+failed, so ngspice fell back to a transient operating point. comp_noise and
+comp_offset now hold rst high, so the preset divider holds C2 and C3 and the
+operating point converges directly. The figures moved by less than 0.5 %.
+
+Device stress held at the wrong corner
+--------------------------------------
+
+When sampling ends, the bootstrap's pull-down takes node gbm to 0.27 V while
+the boosted node gb above the cascode xgbc is still at 1.84 V, so xgbc sees
+1.575 V at ss_1p08V_m20C against 1.38 V at ff_1p32V_85C. The crossings run
+found it. The device_stress row now holds at every corner, with the same
+1.65 V limit.
