@@ -97,7 +97,7 @@ save xtps.hold xtps.hm vgtop xtps.bp xtps.bn vref xtps.x xtps.vgm topp xcdacp.bo
 save xcdacp.bot8 xcdacp.bot7 xcdacp.bot6 xcdacp.bot5 xcdacp.bot4 xcdacp.bot3 xcdacp.bot2
 save xcdacp.bot1 xcdacp.bot0 xcdacp.botd topn xcdacn.bot9 xcdacn.bot8 xcdacn.bot7
 save xcdacn.bot6 xcdacn.bot5 xcdacn.bot4 xcdacn.bot3 xcdacn.bot2 xcdacn.bot1 xcdacn.bot0
-save xcdacn.botd
+save xcdacn.botd vref_src
 tran 50p 530.375n
 
 * WORST PAIR
@@ -216,6 +216,19 @@ repeat $&count
     set worst = "$name drain to source"
   end
 end
+
+* TOP-PLATE DROOP
+* The comparator is not clocked here, so while the MSB trial is held (149.4 ns to 180.6 ns)
+* the top plates' difference moves only through the off top-plate and sampling switches and
+* the last of the drivers' settling. The rate over its last 13 ns is taken over the ten trials
+* of a conversion and given in LSB. ngspice resolves the difference to about 1 uV, which is
+* 0.015 LSB of this figure.
+let vdiff = v(topn) - v(topp)
+meas tran vr find v(vref_src) at=1n
+meas tran held_a find vdiff at=165n
+meas tran held_b find vdiff at=178n
+let droop_lsb = abs(held_b - held_a)/13n*10*31.25n/(2*vr/1024)
+echo "droop_lsb = $&droop_lsb"
 
 * A transient that stopped early leaves the figure unprinted.
 let tend = time[length(time) - 1]
