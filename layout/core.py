@@ -20,6 +20,8 @@ PAD_ABOVE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29, "TopVia1": 
 
 COMPARATOR_WIDTH = 100.0
 COMPARATOR_HEIGHT = 63.7
+MIRROR = {"dp": "dn", "pp": "pn", "xp": "xn", "outp": "outn"}
+MIRROR.update({n: p for p, n in list(MIRROR.items())})
 
 
 # COMPARATOR PRIMITIVES
@@ -133,6 +135,13 @@ def spine(pen, tracks, net, x, levels, top=None, bottom=None):
     return pen.dbox(x - 0.15, low - 0.2, x + 0.15, high + 0.2)
 
 
+def lane(levels, net, x):
+    """Track height of a net in a channel given for the left half; the right half mirrors it."""
+    if x > COMPARATOR_WIDTH / 2:
+        net = MIRROR.get(net, net)
+    return levels[net]
+
+
 def strip(pen, tracks, kind, x, y, finger, contacts, gates, contact_side, contact_ys, gate_ys, taps):
     """A row of 0.13 um fingers with its contacts wired to one side and its gates to the other."""
     columns, poly = mos(pen, kind, x, y, finger, 0.13, len(gates))
@@ -144,21 +153,24 @@ def strip(pen, tracks, kind, x, y, finger, contacts, gates, contact_side, contac
         if net in taps:
             strap(pen, column_x, contact_edge, taps[net])
         else:
-            drop(pen, column_x, contact_edge, contact_ys[net])
-            tracks.add(net, contact_ys[net], column_x)
+            level = lane(contact_ys, net, column_x)
+            drop(pen, column_x, contact_edge, level)
+            tracks.add(net, level, column_x)
     for gate_x, net in zip(poly, gates):
         contact_y = gate_contact(pen, gate_x - 0.15, gate_x + 0.15, gate_x, gate_edge, -contact_side)
-        drop(pen, gate_x, contact_y, gate_ys[net])
-        tracks.add(net, gate_ys[net], gate_x)
+        level = lane(gate_ys, net, gate_x)
+        drop(pen, gate_x, contact_y, level)
+        tracks.add(net, level, gate_x)
 
 
 class CrossedBuses:
     """Two Metal2 buses that change places at the centre, so that each runs half its length
     on either side. The p bus crosses on a Metal3 link, which its taps near the centre land
-    on, and the n bus jogs on Metal2."""
+    on, and the n bus jogs on Metal2. The n bus can be drawn wider, grown toward the p bus."""
 
-    def __init__(self, pen, p, n, p_left, n_left, middle, left, jog, right):
+    def __init__(self, pen, p, n, p_left, n_left, middle, left, jog, right, widen=0.0):
         self.pen = pen
+        self.widen = widen
         self.p, self.n = p, n
         self.p_left, self.n_left, self.middle = p_left, n_left, middle
         self.left, self.jog, self.right = left, jog, right
@@ -189,10 +201,21 @@ class CrossedBuses:
     def draw(self):
         pen = self.pen
         boxes = {}
+        # both buses reach the outermost tap of either, so that an ABBA row, which ends in A
+        # units, leaves the two nets the same length of bus
+        outer = {"left": min(min(self.taps[(net, "left")]) for net in (self.p, self.n)),
+                 "right": max(max(self.taps[(net, "right")]) for net in (self.p, self.n))}
         for (net, side), positions in self.taps.items():
             y = self.level(net, side)
-            boxes[(net, side)] = pen.box("Metal2", min(positions) - 0.2, y - 0.2,
-                                         max(positions) + 0.2, y + 0.2)
+            x1 = outer["left"] if side == "left" else min(positions)
+            x2 = outer["right"] if side == "right" else max(positions)
+            low, high = y - 0.2, y + 0.2
+            if net == self.n:
+                if y < self.middle:
+                    high += self.widen
+                else:
+                    low -= self.widen
+            boxes[(net, side)] = pen.box("Metal2", x1 - 0.2, low, x2 + 0.2, high)
         low, high = sorted((self.p_left, self.n_left))
         pen.box("Metal2", self.jog - 0.15, low - 0.2, self.jog + 0.15, high + 0.2)
         p_right = self.n_left
@@ -282,7 +305,9 @@ def draw_comparator(layout, cell, x, y):
             strap(pen, column_x, 5.2, 1.4)
 
     # PAIRS
-    drains = CrossedBuses(pen, "dp", "dn", 14.7, 15.9, 15.3, 48.68, 49.56, 50.44)
+    # With equal buses the extracted dp still has about 0.1 fF more to ground than dn. The dn
+    # buses are 0.045 um wider to make it up, the most the spacing to the landing pads allows.
+    drains = CrossedBuses(pen, "dp", "dn", 14.7, 15.9, 15.3, 48.68, 49.56, 50.44, 0.045)
     weighted = CrossedBuses(pen, "intp", "intn", 10.2, 9.0, 9.6, 48.68, 49.56, 50.44)
     main = CrossedBuses(pen, "inp", "inn", 20.5, 21.7, 21.1, 49.56, 50.44, 51.32)
     w_ends = pair_row(pen, tracks, drains, weighted, center - 0.44, 11.0, pair2_fingers, -1,
@@ -300,10 +325,10 @@ def draw_comparator(layout, cell, x, y):
     drop(pen, columns[0], 23.9, 23.3)
     tracks.add("vss", 23.3, columns[0], 0.4)
     drop(pen, columns[2], 23.9, 22.5)
-    for gate_x in poly:
+    for gate_x, top_metal in zip(poly, ("Metal4", "Metal3")):
         contact_y = gate_contact(pen, gate_x - 0.75, gate_x + 0.75, gate_x, 25.9, 1)
         strap(pen, gate_x, contact_y, 26.8)
-        pen.stack(gate_x, 26.8, "Metal1", "Metal4")
+        pen.stack(gate_x, 26.8, "Metal1", top_metal)
     for link_x in (36.8, 63.2):
         tracks.add("vss", 23.3, link_x, 0.4)
         pen.stack(link_x, 23.3, "Metal2", "Metal3")
@@ -311,11 +336,19 @@ def draw_comparator(layout, cell, x, y):
         pen.stack(link_x, 29.3, "Metal3", "Metal4")
 
     # TAIL GATES
-    # clkc and en run on Metal4 below the latch, which leaves Metal3 to the bus crossings
-    for net, tap_x, track_y in (("clkc", clkc_x, 3.5), ("en", en_x, 4.2)):
-        tracks.add(net, track_y, tap_x)
-        pen.stack(tap_x, track_y, "Metal2", "Metal4")
-        pen.box("Metal4", tap_x - 0.15, track_y - 0.2, tap_x + 0.15, 27.0)
+    # clkc and en rise on Metal4 in mirrored pairs clear of the bus crossings, so that dp and dn
+    # see the same clock and enable coupling. The en jog runs on Metal3 under the clkc jog.
+    for net, riser_x, tap_x, track_y, jog_y, jog_metal in (
+            ("clkc", 44.0, clkc_x, 3.5, 24.6, "Metal4"), ("en", 48.05, en_x, 4.2, 24.0, "Metal3")):
+        risers = (riser_x, COMPARATOR_WIDTH - riser_x)
+        for position in risers:
+            tracks.add(net, track_y, position)
+            pen.stack(position, track_y, "Metal2", "Metal4")
+            pen.box("Metal4", position - 0.15, track_y - 0.2, position + 0.15, jog_y + 0.15)
+            if jog_metal != "Metal4":
+                pen.stack(position, jog_y, jog_metal, "Metal4")
+        pen.box(jog_metal, risers[0] - 0.15, jog_y - 0.15, risers[1] + 0.15, jog_y + 0.15)
+        pen.box(jog_metal, tap_x - 0.15, jog_y - 0.15, tap_x + 0.15, 26.8)
 
     # PREAMP LOAD CAPACITORS
     for cap_x, stack_x, tab in ((12.0, 31.0, 10.2), (66.0, 69.0, 88.4)):
@@ -355,15 +388,20 @@ def draw_comparator(layout, cell, x, y):
         pen.stack(end_x, 60.2, "Metal3", "Metal4", 2, 2)
 
     # LATCH
-    ch1 = {"pp": 30.4, "pn": 30.4, "xp": 31.0, "xn": 31.0, "clkcb": 31.6}
-    ch2n = {"clkcb": 35.2, "xn": 35.8, "xp": 36.4, "clkc": 37.6}
-    ch2p = {"clkc": 37.6, "dp": 38.2, "dn": 38.2, "clkcb": 38.8, "xn": 39.4, "xp": 40.0}
-    ch3a = {"ts": 44.1, "pp": 44.7, "pn": 44.7, "dp": 45.3, "dn": 45.3, "xp": 45.9, "xn": 45.9,
-            "clkcb": 46.5}
-    ch3b = {"outp": 48.8, "outn": 48.8, "en": 49.4}
-    ch4p = {"outn": 52.9, "xn": 53.5, "xp": 54.1, "outp": 54.7}
-    ch4n = {"outp": 54.7, "xp": 55.3, "xn": 55.9, "outn": 56.5}
-    ch5 = {"en": 58.5, "outp": 59.1, "outn": 59.1}
+    # Channel heights are given for the left half, and the right half takes the mirror net's
+    # height. A latch node with taps on both halves has a spine on either side, so no channel
+    # holds a crossing pair, and its two spines meet on one join track. The two join tracks
+    # of a pair run between shields of a net that is static during a decision.
+    ch1 = {"pp": 30.4, "xp": 31.0, "clkcb": 31.6}
+    ch2n = {"xn": 35.2, "clkc": 35.8, "clkcb": 36.4}
+    ch2p = {"clkcb": 38.2, "clkc": 38.8, "xn": 39.4, "dp": 40.0}
+    ch3a = {"ts": 44.1, "pp": 44.7, "dp": 45.3, "xp": 45.9, "clkcb": 46.5}
+    ch3b = {"outp": 48.8, "en": 49.4}
+    ch4 = {"xn": 52.9, "xp": 53.5, "outn": 56.5}
+    ch5 = {"en": 58.5, "outp": 59.1}
+    joins = {"xp": 37.0, "xn": 37.6, "outp": 54.7, "outn": 55.3}
+    shields = (("clkcb", 36.4, 41.9), ("clkcb", 38.2, 41.9),
+               ("clkc", 54.1, 42.6), ("clkc", 55.9, 42.6))
     vss_low, vdd_mid, vss_high = {"vss": 29.3}, {"vdd": 47.6}, {"vss": 60.0}
 
     # reset, cross-coupled NMOS and clock inverter NMOS
@@ -390,31 +428,40 @@ def draw_comparator(layout, cell, x, y):
             (46.71, 2.0, ["outp", None, "vdd"], ["outn", "xn"]),
             (48.83, 1.0, ["vdd", None, "en", None, "vdd"], ["xp", "xn", "xp", "xn"]),
             (51.97, 2.0, ["vdd", None, "outn"], ["xp", "outp"])):
-        strip(pen, tracks, "pmos", x0, 50.0, finger, contacts, gates, -1, ch3b, ch4p, vdd_mid)
+        strip(pen, tracks, "pmos", x0, 50.0, finger, contacts, gates, -1, ch3b, ch4, vdd_mid)
 
     # SR latch and decision NOR NMOS
     strip(pen, tracks, "nmos", 48.32, 57.4, 0.5,
           ["vss", "outp", "vss", "en", "vss", "outn", "vss"],
-          ["xn", "outn", "xp", "xn", "outp", "xp"], 1, ch5, ch4n, vss_high)
+          ["xn", "outn", "xp", "xn", "outp", "xp"], 1, ch5, ch4, vss_high)
 
-    # clkcb tracks on the far side of xp and xn, so both latch nodes see the same clock coupling
-    for positions, track_y in (((46.015, 53.985), 37.0), ((48.725, 51.275), 40.6)):
-        for position in positions:
-            tracks.add("clkcb", track_y, position)
+    # JOIN SHIELDS
+    for net, track_y, end_x in shields:
+        for position in (end_x, COMPARATOR_WIDTH - end_x):
+            tracks.add(net, track_y, position)
 
     # SPINES
     inner = {}
-    spine(pen, tracks, "dp", 40.5, [38.2, 45.3], bottom=37.0)
-    spine(pen, tracks, "dn", 59.5, [38.2, 45.3], bottom=37.0)
-    spine(pen, tracks, "pp", 41.2, [30.4, 44.7])
-    spine(pen, tracks, "pn", 58.8, [30.4, 44.7])
-    inner["xp"] = spine(pen, tracks, "xp", 41.9, [31.0, 36.4, 40.0, 45.9, 54.1, 55.3])
-    inner["xn"] = spine(pen, tracks, "xn", 58.1, [31.0, 35.8, 39.4, 45.9, 53.5, 55.9])
-    spine(pen, tracks, "outp", 42.6, [48.8, 54.7, 59.1], 62.2)
-    spine(pen, tracks, "outn", 57.4, [48.8, 52.9, 56.5, 59.1], 62.2)
-    spine(pen, tracks, "clkcb", clkcb_x, [31.6, 35.2, 37.0, 38.8, 40.6, 46.5])
-    spine(pen, tracks, "clkc", clkc_x, [37.6, 62.1], bottom=26.8)
-    inner["en"] = spine(pen, tracks, "en", en_x, [49.4, 58.5], bottom=26.8)
+    for net, spine_x, levels, ends in (
+            ("dp", 40.5, [40.0, 45.3], [37.0]),
+            ("pp", 41.2, [30.4, 44.7], []),
+            ("xp", 41.9, [31.0, 45.9, 53.5], []),
+            ("outp", 42.6, [48.8, 59.1], [62.2]),
+            ("xn", 43.3, [35.2, 39.4, 52.9], []),
+            ("outn", 44.0, [56.5], [])):
+        pair = (net, MIRROR[net])
+        span = levels + ends + [joins[name] for name in pair if name in joins]
+        for side_net, side_x in zip(pair, (spine_x, COMPARATOR_WIDTH - spine_x)):
+            side_levels = levels + ([joins[side_net]] if side_net in joins else [])
+            box = spine(pen, tracks, side_net, side_x, side_levels, max(span), min(span))
+            if side_net in ("xp", "xn") and side_net not in inner:
+                inner[side_net] = box
+    spine(pen, tracks, "clkcb", clkcb_x, [31.6, 36.4, 38.2, 46.5])
+    for offset in (-0.62, 0.62):
+        spine(pen, tracks, "clkc", clkcb_x + offset, [28.2, 35.8, 38.8, 54.1, 55.9, 62.1],
+              bottom=26.8)
+    for offset in (-1.26, 1.26):
+        inner["en"] = spine(pen, tracks, "en", clkcb_x + offset, [27.6, 49.4, 58.5], bottom=26.8)
 
     # dp and dn reach the latch through the top plates
     for stack_x, tab_x1, tab_x2 in ((40.5, 33.4, 41.32), (59.5, 58.68, 66.6)):
@@ -422,12 +469,15 @@ def draw_comparator(layout, cell, x, y):
         pen.box("TopMetal1", tab_x1, 36.18, tab_x2, 37.82)
 
     # OUTPUT PINS
-    tracks.add("clkc", 62.1, 36.0)
-    pen.stack(36.0, 62.1, "Metal2", "Metal4")
+    # clkc's track and pin are repeated at the mirror position, so outp and outn see one clock
+    for pin_x in (36.0, COMPARATOR_WIDTH - 36.0):
+        tracks.add("clkc", 62.1, pin_x)
+        pen.stack(pin_x, 62.1, "Metal2", "Metal4")
+        pen.box("Metal4", pin_x - 0.5, 61.4, pin_x + 0.5, COMPARATOR_HEIGHT)
     for net, pin_x in (("clkc", 36.0), ("outp", 42.6), ("outn", 57.4)):
         if net != "clkc":
             pen.stack(pin_x, 62.2, "Metal3", "Metal4")
-        pen.box("Metal4", pin_x - 0.5, 61.4, pin_x + 0.5, COMPARATOR_HEIGHT)
+            pen.box("Metal4", pin_x - 0.5, 61.4, pin_x + 0.5, COMPARATOR_HEIGHT)
         pins[net] = ("Metal4", pen.dbox(pin_x - 0.5, COMPARATOR_HEIGHT - 2.3, pin_x + 0.5, COMPARATOR_HEIGHT))
 
     tracks.draw()
