@@ -170,3 +170,39 @@ the boosted node gb above the cascode xgbc is still at 1.84 V, so xgbc sees
 1.575 V at ss_1p08V_m20C against 1.38 V at ff_1p32V_85C. The crossings run
 found it. The device_stress row now holds at every corner, with the same
 1.65 V limit.
+
+Comparator offset from the latch's wiring
+-----------------------------------------
+
+The first extracted core decided a -0.5 mV input wrongly at ff_1p32V_85C, so
+core_decision and comp_delay failed there. The comparator's offset had gone
+from about 0 on the schematic to -0.35 mV at tt and -0.5 mV at ff. With every
+wiring capacitor removed from the extracted netlist the offset was back near
+0, and with each capacitor replaced by the mean of itself and its p/n mirror
+it was +0.09 mV, so the cause was unequal wiring on the latch nodes. The latch
+is sensitive to it: 0.1 fF more on xp than on xn is worth about 0.4 mV at the
+input. The crossing pairs xp/xn and outp/outn ran at two heights in four
+channels, so each net of a pair had other neighbours over another length
+(dp-xp 0.968 fF against dn-xn 1.156 fF, xp-outp 4.349 fF against xn-outn
+4.023 fF). Each latch node now has a spine on both halves of the comparator,
+the two sides meet on one pair of join tracks between static shields, and the
+clkc and en risers run as mirrored pairs. The dp and dn buses now reach the
+same outer taps, and the dn buses are drawn 0.045 um wider, which takes up the
+last 0.095 fF that dp had to ground over dn and whose geometric cause was not
+found. The offset at ff is now +0.07 mV, and no mirror pair of couplings on
+xp, xn, dp, dn, outp or outn differs by more than 0.023 fF.
+
+Two slips on the way: the first mirrored en risers crossed the clkc Metal4
+jog, which LVS reported as en shorted to clkc, so the en jog now runs on
+Metal3; and the en gate stack's Metal4 pad was then left alone and failed
+M4.d, so that stack ends at Metal3. The dn widening is 0.045 um and not more
+because 0.05 um left 0.205 um to dp's landing pads against the 0.21 um of
+M2.b.
+
+Extracted core slower to simulate
+---------------------------------
+
+The extracted core has 195 transistors (the schematic's pairs become one
+device a finger) and 336 wiring capacitors, and a whole-converter conversion
+took 86 to 90 s of CPU against about 70 s on the schematic. Each long bench
+keeps its 30 minutes.
