@@ -144,5 +144,85 @@ Cases of the second review
      - blocks conversion_dc from power-up
      - rst_n must be low for at least 1 us. The preset divider settles C2 and
        C3 from 0 V within that time at ss, 1.08 V, -20 C.
-     - conv_dc and conv_levels start with C2 and C3 discharged and apply
-       exactly that reset pulse.
+     - conv_dc and conv_levels start with C3 discharged and apply exactly that
+       reset pulse. C2 starts at its preset level there, because its nets lie
+       inside the drawn core. The power-up run (L2 below) starts both at 0 V.
+
+Review of the first landed converter and of the drawn core
+----------------------------------------------------------
+
+The landed converter was read whole (leaves, benches, logic, waveforms), and
+the plan for the drawn core, the model and the flow was worked through case by
+case. The design holds no feedback amplifier (the loop's own stability is the
+loop_stability row), no self-biased block and no memory. Its only start-up
+hazard is the state of the boosting and preset capacitors, which the power-up
+run of L2 covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - A whole-converter conversion costs about 72 s of CPU, because ngspice
+       cuts trtol to 1 when XSPICE devices are present.
+     - costs CI margin
+     - `.option xtrtol=7`, with KLU, was tried on the whole-converter deck. Three
+       runs of seven stopped with "timestep too small" as a latch fired, and
+       the mean at -0.95 of full scale moved by 0.125 LSB, so the deck keeps
+       trtol 1. doc/failures.rst holds the comparison.
+     - cpu_s_per_conversion, accepted_points and rejected_points printed by
+       conv_dc and conv_levels.
+   * - L2
+     - No run starts from 0 V supplies, so the bootstrap and booster
+       capacitors and C2 and C3 always start from an operating point.
+     - start-up not shown
+     - conv.sp takes a supply ramp (tramp). `make powerup` runs conv_dc at
+       ss_1p08V_m20C with vdd and vref ramping from 0 V over 1 us, rst_n low
+       until 1 us after the supplies are up, and every node at 0 V.
+     - The power-up run, outside CI, recorded in README.md.
+   * - L3
+     - cdac_dc loaded the top plates with an ideal 150 fF instead of the core.
+     - breaks loading by the next stage
+     - cdac_dc and stress drive the core.
+     - cdac_offset, cdac_gain, cdac_mid_step and device_stress rows.
+   * - D1
+     - A fault patched into the schematic of a drawn block alone is never
+       simulated, and a device probe of a renumbered extracted device fails.
+     - the faults test nothing
+     - A slip in the core is one patch to its schematic and layout script
+       together, with build "make layout". comp_noise lost its gm/ID line, and
+       every bench reaches only inner nets labelled in the layout.
+     - The preset_polarity fault (ntf_zero) and the c2_unit_in_c3 fault (lvs).
+   * - D2
+     - A weighted pair drawn 1x with its 4x tail kept gives g of about 2.5,
+       which passes.
+     - the planted fault tests nothing
+     - The fault shrinks the pair and its tail together. The layout script
+       takes both from one number each.
+     - Not built yet: the fault comes with the model bench.
+   * - D3
+     - The loop's sign is set by the wiring between comparator and integrator,
+       which neither leaf's LVS sees.
+     - loop_stability and LVS blind to the sign
+     - The drawn cell is the core, listed in place of its leaves. comp_noise
+       prints g with its sign through the core's ports (-4 with the integrator
+       inputs swapped).
+     - lvs of signoff/core.toml; comparator_weight row; loop_stability when
+       the model bench exists.
+   * - D4
+     - Faults and configurations run one after the other, so the budget must
+       allow for them.
+     - costs CI margin
+     - The budget is about 35 min; core.toml runs before nsadc.toml.
+     - CI's time in README.md.
+   * - D5
+     - Switching activity from another bench, absent under `signoff sim`,
+       would feed the power row.
+     - blocks power
+     - The conv_levels post will simulate the routed logic from its own run.
+     - Not built yet: the flow and the power post are pending.
