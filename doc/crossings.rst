@@ -39,10 +39,13 @@ locked file or of the project's own row of the same name.
 Results
 -------
 
-The figures below come from the schematic (transistor netlists with estimated
-wire loads) and were made by `make crossings`, that is
-`signoff run bench/crossings.toml -j 2`, on commit 58b6c85. The run ended in
-SIGNOFF PASS after 5 minutes.
+Each cell gives the schematic figure, then the figure with the drawn core
+extracted. The schematic figures were made by `make crossings` on commit
+58b6c85, before the core was drawn (the comparator and integrator without
+wire loads). The extracted figures were made by `make crossings JOBS=5` on
+commit 766bf2c, with the core simulated from its extracted netlist and the
+DAC, bootstrap and boosters from their schematics. Both runs ended in SIGNOFF
+PASS.
 
 .. list-table::
    :header-rows: 1
@@ -55,60 +58,63 @@ SIGNOFF PASS after 5 minutes.
      - limit
    * - comp_noise
      - vn_uv (uV rms)
-     - 213.4
-     - 125.7
-     - 208.1
+     - 213.4, 197.2
+     - 125.7, 118.5
+     - 208.1, 192.4
      - at most 250
    * - comp_noise
      - g
-     - 3.995
-     - 3.994
-     - 3.995
+     - 3.995, 3.995
+     - 3.994, 3.994
+     - 3.995, 3.995
      - 1.334 to 6.666
    * - comp_delay
      - t_ns (ns)
-     - 4.17
-     - 6.18
-     - 3.85
+     - 4.17, 5.09
+     - 6.18, 7.81
+     - 3.85, 4.64
      - at most 10
    * - ntf_zero
      - zero
-     - 0.7531
-     - 0.7529
-     - 0.7525
+     - 0.7531, 0.7519
+     - 0.7529, 0.7518
+     - 0.7525, 0.7516
      - 0.705 to 0.795
    * - ntf_zero
      - c3_drift_lsb (LSB)
-     - 0.0009
-     - 0.00003
-     - 0.0014
+     - 0.0009, 0.0001
+     - 0.00003, 0.0001
+     - 0.0014, 0.0006
      - at most 0.1
    * - cdac_dc
      - offset_lsb (LSB)
-     - 0.1256
-     - 0.1255
-     - 0.1244
+     - 0.1256, 0.1265
+     - 0.1255, 0.1264
+     - 0.1244, 0.1249
      - 0 to 0.25
    * - cdac_dc
      - gain
-     - 1.0000
-     - 1.0000
-     - 1.0000
+     - 1.0000, 1.0000
+     - 1.0000, 1.0000
+     - 1.0000, 1.0000
      - 0.99 to 1.01
    * - cdac_dc
      - mid_step_lsb (LSB)
-     - 0.9999
-     - 1.0000
-     - 0.9999
+     - 0.9999, 1.0000
+     - 1.0000, 1.0000
+     - 0.9999, 0.9999
      - 0.548 to 1.452
    * - stress
      - vmax_v at vin 0.2 V and 1.0 V (V)
-     - 1.411, 1.409
-     - 1.555, 1.552
-     - 1.513, 1.518
+     - 1.411, 1.409 and 1.411, 1.409
+     - 1.555, 1.552 and 1.555, 1.552
+     - 1.513, 1.518 and 1.513, 1.513
      - at most 1.65
 
-Every block works and meets every row at the three crossings.
+Every block works and meets every row at the three crossings, on the
+schematic and with the core extracted. The extracted core decides about 1 to
+1.6 ns later, because its preamplifier outputs carry about 42 fF of wiring
+each.
 
 Notes
 -----
