@@ -25,7 +25,7 @@ convert: rtl layout
 # POWER-UP FROM 0 V SUPPLIES AT THE SLOW CORNER
 powerup: rtl layout
 	signoff sim signoff/nsadc.toml conv_dc --corner ss_1p08V_m20C --samples 0 --at tramp=1e-6 --out build/powerup
-	@grep -h "codes" build/powerup/spec/conv_dc/ss_1p08V_m20C/post.log
+	@grep -h "codes" build/powerup/spec/conv_dc/ss_1p08V_m20C_tramp_1e-06/post.log
 
 # DRAWN CORE
 layout: build/layout/core.gds
