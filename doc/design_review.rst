@@ -219,7 +219,9 @@ run of L2 covers.
        allow for them.
      - costs CI margin
      - The budget is about 35 min; core.toml runs before nsadc.toml.
-     - CI's time in README.md.
+     - CI's time in README.md: `make test` took 2254 s in the clean-clone run
+       of commit d964a7f, over the budget, because a conversion on the
+       extracted core costs 120 to 134 s of CPU with every core busy.
    * - D5
      - Switching activity from another bench, absent under `signoff sim`,
        would feed the power row.

@@ -204,5 +204,8 @@ Extracted core slower to simulate
 
 The extracted core has 195 transistors (the schematic's pairs become one
 device a finger) and 336 wiring capacitors, and a whole-converter conversion
-took 86 to 90 s of CPU against about 70 s on the schematic. Each long bench
-keeps its 30 minutes.
+took 86 to 90 s of CPU against about 70 s on the schematic. After the
+latch's wiring was made symmetric, the clean-clone CI run of commit d964a7f
+took 120 to 134 s a conversion with every core busy, and its slowest run
+(conv_dc at ff_1p32V_85C) 1614 s of its 1800, too close to the time-out. Each
+long bench now has 40 minutes.

@@ -21,41 +21,156 @@ voltage through a second input pair four times the main pair. The target is 68 d
 
 ## Results
 
-All figures below come from the schematic (transistor netlists with estimated wire loads and
-junction areas); nothing is drawn or extracted yet and the model is not built yet. They were
-made by `signoff run signoff/nsadc.toml` in a clean clone of commit b49bd34, the check run
-before landing (run A), and by `signoff sim` of single benches (run B, after the block
-benches started their top plates at vref).
+The comparator and the integrator are drawn as one cell, core, and every bench that holds
+them simulates its extracted netlist; the DAC arrays, bootstraps and boosters are still
+simulated from their schematics, and the model is not built yet. Each figure names its run:
 
-| row | limit | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C | run |
+- run A: `signoff run signoff/nsadc.toml` in a clean clone of commit b49bd34, on the
+  schematic with estimated wire loads and junction areas (run B: `signoff sim` of single
+  benches on the same schematic, after the block benches started their top plates at vref);
+- run C: `.ci/run` in a clean clone of commit d964a7f with an empty HOME, the core extracted
+  by Magic from build/layout/core.gds (wiring capacitance, no wire resistance).
+
+Rows of the specification on transistors, schematic against extracted core:
+
+| row | limit | corner | schematic (A) | extracted (C) | difference |
 |---|---|---|---|---|---|
-| conversion_dc, error of the 8-code mean at -0.6 FS | 0.5 LSB | 0.050 | 0.050 | 0.075 | A |
-| conversion_levels at -0.95, -0.3, 0.3, 0.95 FS | 0.5 LSB | 0.100, 0.025, 0.025, 0.100 | | | A |
-| comparator_noise, estimate from .noise | 250 uV rms | 158 | 118 | 218 | A |
-| comparator_decision, 0.48 mV input | 10 ns | 4.78 | 7.11 | 3.57 | A (tt, ff), B (ss) |
-| ntf_zero | 0.705 to 0.795 | 0.7524 | 0.7523 | 0.7527 | A |
-| ntf_zero_mismatch, 30 samples | 0.705 to 0.795 | 0.7522 to 0.7525 | | | A |
-| logic_bench, logic_reset | 0 | 0, 0 | | | A |
-| power, analog part only (logic not routed) | 150 uW | 53.6 to 61.7 | 60.6 | 64.2 | A |
-| cdac_offset (project row) | 0 to 0.25 LSB | 0.1249 | 0.1236 | 0.1256 | A |
-| cdac_gain (project row) | 0.99 to 1.01 | 1.0000 | 1.0001 | 1.0000 | A |
-| device_stress at vin 0.2 and 1.0 V (project row) | 1.65 V | | | 1.507, 1.509 | A |
-| sampling_switch_stress (project row) | 1.65 V | 1.289 | 1.279 | 1.278 | A |
-| c3_drift over one conversion (project row) | 0.1 LSB | 0.0001 | 0.00003 | 0.0017 | A |
+| conversion_dc, error of the 8-code mean at -0.6 FS | 0.5 LSB | tt / ss / ff | 0.050 / 0.050 / 0.075 | 0.050 / 0.050 / 0.050 | 0 / 0 / -0.025 |
+| conversion_levels at -0.95, -0.3, 0.3, 0.95 FS | 0.5 LSB | tt | 0.100, 0.025, 0.025, 0.100 | 0.100, 0.025, 0.025, 0.025 | 0, 0, 0, -0.075 |
+| comparator_noise, estimate from .noise | 250 uV rms | tt / ss / ff | 158 / 118 / 218 | 149.0 / 111.5 / 202.6 | -9 / -6.5 / -15.4 |
+| comparator_decision, 0.5 mV input | 10 ns | tt / ss / ff | 4.78 / 7.11 (B) / 3.57 | 5.59 / 8.59 / 4.21 | +0.81 / +1.48 / +0.64 |
+| ntf_zero | 0.705 to 0.795 | tt / ss / ff | 0.7524 / 0.7523 / 0.7527 | 0.7517 / 0.7516 / 0.7519 | -0.0007 / -0.0007 / -0.0008 |
+| ntf_zero_mismatch, 30 samples | 0.705 to 0.795 | tt | 0.7522 to 0.7525 | 0.7514 to 0.7518 | -0.0008 |
+| logic_bench, logic_reset | 0 | RTL | 0, 0 | 0, 0 | |
+| power, analog part only (the logic is not routed; row pending) | 150 uW | tt / ss / ff | 53.6 to 61.7 / 60.6 / 64.2 | 61.5 to 69.7 / 68.3 / 73.1 | about +8 |
 
-C3's common mode, printed by conv_dc after each conversion, stays between 0.605 V and
-0.611 V at all three corners (run A), so both comparator pairs work at the top plates'
-level. One whole-converter conversion takes about 84 s of CPU at tt and at ss with eight
-such runs sharing the machine (run A); the seven long runs took about 17 minutes each, and
-`make test` took 18 minutes on 8 cores. A second clean-clone check at commit c987f44 gave the same conversion errors, 73 to 75 s of CPU a conversion, and `make test` in 16 minutes.
+No row has a model figure yet: the model and the rows that rest on it (sndr_osr8,
+loop_stability, model_agreement) are listed in signoff/pending.
+
+The extracted comparator decides 0.6 to 1.5 ns later because its preamplifier outputs carry
+42.5 fF of wiring each, against the 5 fF estimated on the schematic; the larger load also
+integrates the preamplifier's noise on more capacitance, so the input-referred estimate falls
+by 6 to 7 %. The extracted C2 and C3 wiring (71.7 fF and 179.4 fF a side) moves the zero by -0.0007, well inside its range. At tt and -0.6 FS the
+extracted core gives 204 205 205 205 204 205 205 205 204 205 205 205 (run C) and the
+schematic 204 205 205 205 205 204 205 205 205 205 204 205 (run E below): the same 8-code mean,
+204.75, with the odd codes a position apart. The extracted means at -0.95, -0.3, 0.3 and
+0.95 FS are 25.5, 358.375, 665.625 and 998.375 (run C).
+
+The project's own rows (run C, extracted core; cdac_dc and stress drive the core):
+
+| row | limit | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C |
+|---|---|---|---|---|
+| cdac_offset | 0 to 0.25 LSB | 0.1255 | 0.1243 | 0.1263 |
+| cdac_gain | 0.99 to 1.01 | 1.0000 | 1.0001 | 1.0000 |
+| device_stress at vin 0.2 and 1.0 V | 1.65 V | 1.551, 1.552 | 1.575, 1.573 | 1.509, 1.511 |
+| top_plate_droop at vin 0.2 and 1.0 V | 0.1 LSB | 0.058, 0.054 | 0.038, 0.035 | 0.075, 0.068 |
+| sampling_switch_stress | 1.65 V | 1.289 | 1.278 | 1.277 |
+| c3_drift over one conversion | 0.1 LSB | 0.00015 | 0.00015 | 0.00087 |
+| core_decision, the core alone on 6.75 pF top plates (signoff/core.toml) | 10 ns | 5.54 | 8.52 | 4.19 |
+
+Mismatch, 30 fixed-seed samples at tt (run C, extracted core, each bound's source in
+signoff/nsadc.toml):
+
+| row | bound | mean | sigma | worst samples |
+|---|---|---|---|---|
+| comparator_offset, input-referred, untrimmed | +-160 mV | +0.38 mV | 3.88 mV | -8.05 mV, +8.36 mV |
+| comparator_weight g, from comp_noise | 1.334 to 6.666 | 3.994 | 0.011 | 3.976, 4.021 |
+| cdac_mid_step, D = 511 to 512 | 0.548 to 1.452 LSB | 1.011 LSB | 0.144 LSB | 0.768, 1.286 LSB |
+| ntf_zero_mismatch | 0.705 to 0.795 | 0.7517 | 0.0001 | 0.7514, 0.7518 |
+
+Without mismatch the comparator's offset is +0.08 mV at all three corners, with no hysteresis
+within the search's 0.08 mV resolution (`signoff sim signoff/nsadc.toml comp_offset --corner
+C --samples 0` on commit d964a7f, core extracted). C3's common mode, printed by conv_dc after each
+conversion, stays between 0.606 V and 0.610 V at all three corners (run C).
+
+Planted faults (run C), each a patch under tests/faults/ applied to a copy: preset_polarity
+switches the preset divider on during conversion in spice/integrator.sp and layout/core.py
+together, so LVS still matches; ntf_zero caught it at every corner (0.0003 to 0.0036).
+c2_unit_in_c3 wires one C2 unit into C3 in the layout script alone; LVS of signoff/core.toml
+caught it (C2 752.4 um2 and C3 5266.8 um2 of cap_cmim against 1504.8 and 4514.4).
+
+Outside CI, and recorded here:
+
+- Crossings (fast transistors at low supply, and passives against transistors):
+  doc/crossings.rst, by `make crossings`; every block meets every row at the three crossings,
+  on the schematic and on the extracted core.
+- Power-up: conv_dc at ss_1p08V_m20C with vdd and vref ramping from 0 V over 1 us, rst_n
+  rising 1 us after the supplies are up, every node starting at 0 V; `make powerup` on commit
+  d964a7f with the core extracted (run F), and the same `signoff sim` with `--schematic`
+  (run G). Extracted: codes 204 205 205 205 204 205 205 205 204 205 205 205, error 0.05 LSB,
+  mean 204.75, 101.6 s of CPU a conversion. Schematic: 204 205 205 205 205 204 205 205 205
+  205 204 205, error 0.05 LSB, 82.2 s a conversion. In run F's waveforms the preset divider
+  takes C2 and C3 from 0.49 V at the end of the ramp to 0.607 V within 0.5 us, while rst_n is
+  still low; the top plates float at 0.17 V until the first sampling, which takes them to
+  0.8 V, and the first conversion's C3 common mode is 0.608 V, as from a reset-only start.
+- Simulation time (doc/failures.rst, "xtrtol restored, runs stopped"): ngspice runs the
+  whole converter at trtol 1 because of the d_cosim logic. On the schematic, with seven runs
+  sharing 8 cores, one conversion took 70.3 s of CPU at tt and 69.7 s at ss; with
+  `.option xtrtol=7` and KLU 41.3 s and 41.8 s, but three of seven runs stopped with
+  "timestep too small" and the mean at -0.95 FS moved, so the deck keeps trtol 1. With the
+  core extracted and every core busy (run C) one conversion took 119.5 s at tt, 122.3 s at ss
+  and 134.3 s at ff, and `make test` took 2254 s (37.6 minutes).
 
 ![Two conversions at tt, -0.6 of full scale](doc/conv_dc_tt.png)
 
-The plot (doc/conv_dc_tt.png, made by doc/plot_conv.py from the conv_dc run at
-tt_1p20V_27C of run A) shows conversions 5 and 6: the sampling gate rising in two steps, the
-top-plate reset opening before the input switches, the top plates settling from the MSB
-trial to 0.61 V, the comparator's kickback on C3 returning after each decision, and code 205
-with its valid strobe.
+The plot (doc/conv_dc_tt.png, made by `python3 doc/plot_conv.py RUN doc/conv_dc_tt.png 5`
+from run D below) shows the two conversions after the sixth ns1 pulse with the core
+extracted: the sampling gate rising in two steps, the top-plate reset opening before the
+input switches, the top plates settling from the MSB trial to 0.61 V, the comparator's
+kickback on C3 returning after each decision, and code 205 with its valid strobe.
+
+Waveforms, schematic against extracted core. Runs D and E are `signoff sim
+signoff/nsadc.toml conv_dc --corner tt_1p20V_27C --samples 0` on commit d964a7f, D with the
+core extracted and E with `--schematic`, started together (two runs on 8 cores). Both gave
+the codes and the 0.05 LSB error above; one conversion took 91.8 s of CPU with the core
+extracted (71,462 accepted and 26,474 rejected points) and 76.1 s on the schematic (77,040
+and 28,244). Read from conv.txt over the conversion after the sixth ns1 pulse:
+
+- The top plates' difference at each of the ten decisions agrees within 0.5 % (459.3 mV
+  against 461.3 mV at the MSB trial, 0.12 mV against 0.11 mV at the last), and their common
+  mode while converting is 0.6067 V against 0.6061 V.
+- C3's difference follows the top plates on the extracted core and not on the schematic:
+  it moves by 83 uV as the MSB trial opens 460 mV between them (1.8e-4 of the top plates'
+  difference; the extracted netlist holds 1.11 fF from topp to intp and 1.08 fF from topn to
+  intn, against C3's 7 pF a side), and by 20 uV as the top plates' common mode falls 0.19 V
+  from the sampling level, and returns as they settle. Referred by g = 4, the first is
+  0.33 mV on a 460 mV decision, a gain change of the main input of 0.07 %. It is also
+  why conv_dc's c3_drift_max_uv reads 10 uV on the extracted core against 0.14 uV on the
+  schematic: that window ends while the top plates rise to the sampling level. The
+  project's c3_drift row, from the integrator bench, stays at 0.00015 LSB.
+- The kickback on C3 during the MSB decision peaks at 2.3 mV differential against 1.9 mV,
+  and returns before the next trial in both.
+- The buffered comparator output rises 4.6 to 5.4 ns after the comparator clock, against
+  3.7 to 4.5 ns on the schematic.
+
+## The drawn core
+
+![The core as drawn](doc/core_layout.png)
+
+layout/core.py is one KLayout script that places the kit's PCells (sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim, rppd) and draws every wire; `make layout` writes
+build/layout/core.gds, and doc/plot_layout.py made the picture above from it. The core is
+224.4 um by 325.7 um (73,097 um2). The integrator fills the lower 250 um: C2 and C3 of both
+sides (two and six units a side) share one common-centroid array inside a ring of dummy
+units, with the ns0, ns1 and C2-clear switches and the preset divider beside it. The
+comparator sits above a 12 um wiring channel: its main pair and its 4x integrator pair are
+each interdigitated in ABBA order on one diffusion with a dummy device at each end, and its
+drain, gate and latch buses are mirrored about the centre line. Top-plate and C3 wires run mirrored on Metal3 and Metal4, and vdd and vss on
+Metal4 straps. Every port and every inner net that a bench reads is labelled on metal.
+
+signoff/core.toml runs DRC, LVS and Magic's extraction on it in CI (run C: DRC clean, LVS
+match with 82 devices and 14 ports, SIGNOFF PASS), and nsadc.toml simulates the extracted
+netlist (241 devices with the pairs one device a finger, and 333 wiring capacitors,
+1024.7 fF in all). Extracted wiring capacitance a net, from that netlist:
+
+| net | wiring |
+|---|---|
+| top plates topp, topn (comparator main inputs) | 24.3 fF, 24.3 fF |
+| C2 top nodes | 71.7 fF, 71.6 fF |
+| C3 nodes intp, intn (comparator integrator inputs) | 179.4 fF, 179.5 fF |
+| preamplifier drains dp, dn | 42.6 fF, 42.5 fF |
+| latch nodes xp, xn | 23.8 fF, 23.8 fF |
+| comparator clock clkc | 46.5 fF |
 
 ## Blocks
 
@@ -66,8 +181,10 @@ with its valid strobe.
 | cdac | top vin vg vgtop d9..d0 dd do samp vref vdd vss | one side's array of 1024 units with its bit drivers, sampling switches, top-plate reset switch, dummy and quarter-unit offset capacitor |
 | comparator | inp inn intp intn clkc outp outn vdd vss | integrating preamplifier with the main pair and a 4x integrator pair on separate tails, StrongARM latch, SR latch |
 | integrator | topp topn intp intn vg0 vg1 vgc rst vref vdd vss | C2 (two units a side) and C3 (six units a side), the ns0, ns1 and C2-clear switches, and the reset-only preset divider |
+| core (drawn) | topp topn clkc outp outn vg0 vg1 vgc rst intp intn vref vdd vss | the comparator and the integrator, drawn as one cell |
 
-core.sp holds the comparator and the integrator (the part to be drawn), and nsadc.sp holds
+The drawn cell is core (spice/core.sp, which includes the comparator and the integrator and
+wires them together, the loop's sign included; layout/core.py draws it), and nsadc.sp holds
 the whole converter: both sampling sides, four boosters, the core, the kit's stdcell buffers
 between the logic and the blocks, decoupling on vdd and vref, and the logic as a d_cosim
 instance running rtl/sar_logic.sv in Icarus. The conversion sequence is 16 clock cycles:
@@ -90,13 +207,16 @@ output register in cycle 15 and ns1 in the first half of the next cycle 0.
 
 ```
 make         # builds the logic for co-simulation and runs the whole converter at typical
-make test    # pytest, then signoff run on each configuration in signoff/
+make test    # logic and layout, pytest, then signoff run on each configuration in signoff/
 make tables  # gm/ID, switch and inverter tables into build/tables
 make logic   # the logic's self-checking Icarus testbench
+make layout  # draws the core into build/layout/core.gds with KLayout
+make crossings  # the blocks' short benches at the three crossings (bench/crossings.toml, outside CI)
+make powerup    # conv_dc at ss_1p08V_m20C from 0 V supplies (outside CI)
 ```
 
 The tools are those of the machine image: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Icarus Verilog 13, Python 3 with numpy, scipy, matplotlib and pytest
+`$PDK_ROOT`, Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Python 3 with numpy, scipy, matplotlib and pytest
 (requirements.txt), and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS
 from `signoff run` is signed off. Until every row is met it ends SIGNOFF OPEN, and what is
 still open is listed in signoff/pending. No package had to be replaced.
@@ -109,6 +229,7 @@ still open is listed in signoff/pending. No package had to be replaced.
 | bench/ | ngspice decks and their post scripts |
 | rtl/, tb/ | sar_logic.sv, its co-simulation wrapper and its self-checking testbench |
 | tables/ | gm/ID and delay sweeps (make tables) |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest cases of the measurement scripts |
-| doc/ | design review and design failures |
+| layout/ | core.py, the KLayout script that draws the core |
+| signoff/ | the configurations (core.toml, then nsadc.toml), the locked limits and the pending list |
+| tests/ | pytest cases of the measurement scripts, and the planted faults in tests/faults/ |
+| doc/ | design review, design failures, the crossings, and the plots with their generators |
