@@ -50,7 +50,7 @@ loop_stability, model_agreement) are listed in signoff/pending.
 The extracted comparator decides 0.6 to 1.5 ns later because its preamplifier outputs carry
 42.5 fF of wiring each, against the 5 fF estimated on the schematic; the larger load also
 integrates the preamplifier's noise on more capacitance, so the input-referred estimate falls
-by 6 to 7 %. The extracted C2 and C3 wiring (71.7 fF and 179.4 fF a side) moves the zero by -0.0007, well inside its range. At tt and -0.6 FS the
+by 5.5 to 7 %. The extracted C2 and C3 wiring (71.7 fF and 179.4 fF a side) moves the zero by -0.0007, well inside its range. At tt and -0.6 FS the
 extracted core gives 204 205 205 205 204 205 205 205 204 205 205 205 (run C) and the
 schematic 204 205 205 205 205 204 205 205 205 205 204 205 (run E below): the same 8-code mean,
 204.75, with the odd codes a position apart. The extracted means at -0.95, -0.3, 0.3 and
@@ -126,9 +126,10 @@ the codes and the 0.05 LSB error above; one conversion took 91.8 s of CPU with t
 extracted (71,462 accepted and 26,474 rejected points) and 76.1 s on the schematic (77,040
 and 28,244). Read from conv.txt over the conversion after the sixth ns1 pulse:
 
-- The top plates' difference at each of the ten decisions agrees within 0.5 % (459.3 mV
-  against 461.3 mV at the MSB trial, 0.12 mV against 0.11 mV at the last), and their common
-  mode while converting is 0.6067 V against 0.6061 V.
+- The top plates' difference at the ten decisions differs by 0.4 to 0.5 % in the first five
+  (459.3 mV against 461.3 mV at the MSB trial) and by at most 0.04 mV in the last five
+  (0.12 mV against 0.11 mV at the last), and their common mode while converting is 0.6067 V
+  against 0.6061 V.
 - C3's difference follows the top plates on the extracted core and not on the schematic:
   it moves by 83 uV as the MSB trial opens 460 mV between them (1.8e-4 of the top plates'
   difference; the extracted netlist holds 1.11 fF from topp to intp and 1.08 fF from topn to
