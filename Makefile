@@ -6,7 +6,8 @@ JOBS ?= 2
 
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all rtl layout tables convert powerup test pytest signoff crossings logic clean
+.PHONY: all rtl layout flow tables convert powerup test pytest signoff crossings logic clean \
+	records spectrum linearity levels recovery offset
 
 all: rtl convert
 
@@ -34,17 +35,30 @@ build/layout/core.gds: layout/core.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
+# ROUTED LOGIC
+# The flow starts afresh whenever the logic or its configuration changes.
+FLOW_RESULT := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.odb
+
+flow: $(FLOW_RESULT)
+
+FLOW_INPUTS := flow/run.sh flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/tracks.tcl \
+	flow/fastroute.tcl
+
+$(FLOW_RESULT): rtl/sar_logic.sv $(FLOW_INPUTS)
+	rm -rf build/flow
+	flow/run.sh
+
 # GM/ID AND DELAY TABLES
 tables:
 	$(PYTHON) tables/make_tables.py build/tables
 
 # TESTS AND SIGN-OFF
-test: rtl layout pytest signoff
+test: rtl layout flow pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout flow
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -60,6 +74,16 @@ logic: build/rtl/sar_logic_tb.vvp
 build/rtl/sar_logic_tb.vvp: rtl/sar_logic.sv tb/sar_logic_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s sar_logic_tb -o $@ $^
+
+# LONG MODEL RECORDS, OUTSIDE CI
+# PARAMS is a parameters JSON as the model bench writes it, and SEED picks a mismatch draw.
+RECORDS := spectrum linearity levels recovery offset
+
+records: $(RECORDS)
+
+$(RECORDS):
+	@test -n "$(PARAMS)" || { echo "make $@: give PARAMS=path of a parameters JSON"; exit 1; }
+	$(PYTHON) model/records.py $@ --params $(PARAMS) --out build/records/$@ $(if $(SEED),--seed $(SEED))
 
 clean:
 	rm -rf build

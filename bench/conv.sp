@@ -66,7 +66,7 @@ cvalid valid 0 5f
 
 .control
 save level_vdd level_vref level_vinp level_vinn vvdd#branch vvref#branch
-save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
+save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid clk rst_n
 save xadc.comp xadc.outn xadc.clkc xadc.vgtop xadc.samp xadc.ns0
 save xadc.ns1 xadc.intp xadc.intn xadc.topp xadc.topn vinp vinn xadc.vgp xadc.vgn
 save xadc.xcdacp.bot9 xadc.xcdacp.bot8 xadc.xcdacp.bot7 xadc.xcdacp.bot6 xadc.xcdacp.bot5
@@ -97,7 +97,7 @@ set wr_singlescale
 wrdata conv.txt level_vinp level_vinn level_vref level_vdd valid ns1 c3p c3n i_vdd i_vref vgd_samp
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + v(xadc.topp) v(xadc.topn) v(xadc.vgp) v(xadc.vgtop) v(xadc.comp) v(xadc.outn) v(xadc.clkc)
-+ v(xadc.samp) v(xadc.ns0)
++ v(xadc.samp) v(xadc.ns0) v(clk) v(rst_n)
 .endc
 
 .end

@@ -2,7 +2,8 @@
 
 Reads conv.txt (wrdata with vector names, one time column) and the simulator's
 log run.log from the run folder ($SIGNOFF_DIR, or the folder given as the first
-argument) and prints figures as `name = value`.
+argument) and prints figures as `name = value`. With --power it adds the
+logic's power from a gate-level run of the routed netlist.
 """
 
 import os
@@ -12,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+import logic_power
+
 CONVERSIONS = 12
 AVERAGED = 8
 BITS = 10
@@ -20,6 +23,9 @@ G_WEIGHT = 4.0
 REQUIRED = ["time", "level_vinp", "level_vinn", "level_vref", "level_vdd", "valid",
             "ns1", "c3p", "c3n", "i_vdd", "i_vref", "vgd_samp", "xadc.topp",
             "xadc.topn", "xadc.clkc"] + [f"code{k}" for k in range(BITS)]
+
+
+POWER_COLUMNS = list(logic_power.INPUTS.values())
 
 
 class PostError(Exception):
@@ -120,17 +126,26 @@ def msb_window_change(table, threshold):
     return np.array(changes)
 
 
-def analyse(table, usage=None):
-    time = table["time"]
-    vdd = float(np.median(table["level_vdd"]))
-    vref = float(np.median(table["level_vref"]))
-    threshold = vdd / 2
-    lsb = 2.0 * vref / 2 ** BITS
+def logic_threshold(table):
+    return float(np.median(table["level_vdd"])) / 2
 
-    valid_edges = rising_edges(time, table["valid"], threshold)
+
+def conversion_edges(table):
+    """Rising valid edges of the conversions, and the power window over the last AVERAGED of them."""
+    valid_edges = rising_edges(table["time"], table["valid"], logic_threshold(table))
     if len(valid_edges) < CONVERSIONS:
         raise PostError(f"{len(valid_edges)} conversions found, {CONVERSIONS} needed")
     valid_edges = valid_edges[:CONVERSIONS]
+    return valid_edges, (valid_edges[-AVERAGED - 1], valid_edges[-1])
+
+
+def analyse(table, usage=None):
+    time = table["time"]
+    vref = float(np.median(table["level_vref"]))
+    threshold = logic_threshold(table)
+    lsb = 2.0 * vref / 2 ** BITS
+
+    valid_edges, (start, stop) = conversion_edges(table)
     # sample the code a little after valid rises, while it is held
     instants = valid_edges + 2e-9
     codes = codes_at(table, instants, threshold)
@@ -155,7 +170,7 @@ def analyse(table, usage=None):
 
     figures["vgd_samp_max_v"] = float(np.max(np.abs(table["vgd_samp"])))
 
-    window = (time >= valid_edges[-AVERAGED - 1]) & (time <= valid_edges[-1])
+    window = (time >= start) & (time <= stop)
     power = -(table["i_vdd"] * table["level_vdd"] + table["i_vref"] * table["level_vref"])
     figures["analog_power_uw"] = float(np.trapezoid(power[window], time[window])
                                        / (time[window][-1] - time[window][0]) * 1e6)
@@ -186,11 +201,37 @@ def read_rusage(path):
     return usage
 
 
+def add_logic_power(folder, table, codes, figures):
+    """Logic power from the routed netlist, driven by this run's own clock, reset and decisions."""
+    missing = [n for n in POWER_COLUMNS if n not in table]
+    if missing:
+        raise PostError(f"conv.txt: missing columns {missing} for the logic power")
+    _, (start, stop) = conversion_edges(table)
+    try:
+        groups, logic_codes = logic_power.logic_power(folder, table, logic_threshold(table),
+                                                      start, stop)
+    except logic_power.PowerError as err:
+        raise PostError(f"logic power: {err}") from err
+    if list(codes) != logic_codes:
+        raise PostError(f"the routed logic gave the codes {logic_codes}, the converter "
+                        f"{list(codes)}, so it did not see this run's inputs")
+    for name in ("sequential", "combinational", "clock"):
+        figures[f"logic_{name}_uw"] = groups[name] * 1e6
+    figures["logic_annotated_pins"] = groups["annotated"]
+    figures["logic_power_uw"] = groups["total"] * 1e6
+    figures["power_uw"] = figures["analog_power_uw"] + figures["logic_power_uw"]
+
+
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    arguments = argv[1:]
+    power = "--power" in arguments
+    arguments = [a for a in arguments if a != "--power"]
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
         table = read_table(folder / "conv.txt")
         codes, figures = analyse(table, read_rusage(folder / "run.log"))
+        if power:
+            add_logic_power(folder, table, codes, figures)
     except PostError as err:
         print(f"conv_post: {err}", file=sys.stderr)
         return 1

@@ -84,19 +84,25 @@ module sar_logic (
       dac <= '0;
 
   // OUTPUT REGISTER
-  // Loaded only at the rising edge that starts cycle 15.
-  logic load;
+  // The code register is clocked only at the rising edge that starts cycle
+  // 15. The enable passes the latch while clk is low and is held while clk is
+  // high, so the gated clock cannot glitch.
+  logic load, load_latched, code_clk;
 
   assign load = cycle == 4'd14;
 
+  always_latch
+    if (!clk) load_latched = load;
+
+  assign code_clk = clk & load_latched;
+
+  always_ff @(posedge code_clk or negedge rst_sync_n)
+    if (!rst_sync_n) code <= '0;
+    else             code <= dac;
+
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      code  <= '0;
-      valid <= 1'b0;
-    end else begin
-      valid <= load;
-      if (load) code <= dac;
-    end
+    if (!rst_sync_n) valid <= 1'b0;
+    else             valid <= load;
 
   // PHASE OUTPUTS
   // Each gate below combines a rising-edge and a falling-edge register whose
