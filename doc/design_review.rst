@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
 cases through the architecture (headroom, range, stability and start-up at the
 worst corner, the logic's sequence, the CPU time of the longest run) and reported
 only faults they could show. Each finding below has a fix in the design or a
-stated reason for none, and names the bench, row or test that covers it. A part
-that is not built yet says so, and stands on the pending list in signoff/pending.
+stated reason for none, and names the bench, row or test that covers it. Every
+part is now built, and signoff/pending is empty.
 
 Findings of the first review
 ----------------------------
@@ -37,8 +37,10 @@ Findings of the first review
        only during reset, presets C2 and C3 to 0.76 vref with zero difference.
        The two pairs have separate tails sized 1:4.
      - conv_dc prints C3's common mode in every conversion at every corner and
-       starts from reset with C2 and C3 discharged. The model bench that
-       extracts g at these common modes is not built yet.
+       starts from reset with C2 and C3 discharged. The model bench measures
+       g through the core's ports at the top plates' and C3's common modes
+       that its own loop transient gives, at every corner (loop_stability).
+       g is 4.005 to 4.008 there.
    * - R3
      - Alike dummies in both arrays give a DAC of (D - 511.5) LSB, so conv_dc
        reads 0.675 LSB low, or a gain of 1023/1024. The same offset biases a
@@ -59,8 +61,10 @@ Findings of the first review
        quarter-unit offset capacitor centres the loop bias to about
        +-0.135 LSB. The allowances now total 0.455 LSB.
      - ntf_zero holds C3 over one conversion and prints its drift (c3_drift
-       row); conv_dc prints C3's differential drift between ns1 events. The
-       model's pytest case against the input fraction is not built yet.
+       row); conv_dc prints C3's differential drift between ns1 events;
+       tests/test_model.py holds the model's 8-code error over the input
+       fraction (-0.13 to +0.135 LSB, and -0.255 to +0.01 LSB without the
+       offset capacitor).
    * - R5
      - Boosted nodes reach 1.99 V (booster) and 2.25 V (bootstrap at
        vin = 1.0 V) at ff, 1.32 V, so their pull-downs exceed the kit's 1.65 V.
@@ -82,8 +86,9 @@ Findings of the first review
      - blocks power
      - The logic is routed in the build, before signoff runs, and the power
        post fails when the netlist is missing.
-     - Not built yet: the flow and the power post are pending. conv_levels
-       prints the analog part of the power only.
+     - `make flow` runs before `signoff run` in `make test`; the conv_levels
+       post fails without the routed netlist, its parasitics or OpenSTA's
+       report (tests/test_logic_power.py), and CI runs in a clean clone.
    * - R7
      - comp_noise with the comparator clock held high has no evaluation bias:
        both pairs sit in triode and .noise is meaningless.
@@ -92,7 +97,9 @@ Findings of the first review
        large bench inductors; .noise referred to the main pair with the
        integrator pair at C3's level; noise bandwidth 1/(2 T_int) from the same
        transient.
-     - comparator_noise row (bench comp_noise).
+     - comparator_noise row (bench comp_noise); tests/test_measure.py holds
+       white noise of a known density integrated over T_int against the
+       noise-bandwidth estimate, which the model bench also uses.
    * - R8
      - conv_levels as one run of 48 conversions takes 16 min of one core and
        reaches the run limit at 37 s a conversion.
@@ -107,14 +114,17 @@ Findings of the first review
      - costs margin
      - Re-budgeted to 110 uW. The output register's clock is enabled only in
        cycle 15.
-     - power row, pending until the logic is routed.
+     - power row. A register on the free clock costs about 1.9 uW in
+       OpenSTA (not 1.15 uW); the routed logic takes 76.7 uW and the gated
+       code register about 0.2 uW a bit.
    * - R10
      - A weighted pair drawn 1x gives a pole of 0.5625, which sndr_osr8 does
        not catch.
      - planted fault tests little
      - Keep it, and add a fault with the comparator's integrator inputs swapped
        (g = -4, pole 1.5).
-     - Not built yet: both faults come with the model bench.
+     - faults integrator_inputs_swapped (pole 1.487) and weighted_pair_1x
+       (pole 0.559) on loop_stability at every corner.
 
 Cases of the second review
 --------------------------
@@ -204,7 +214,8 @@ run of L2 covers.
      - the planted fault tests nothing
      - The fault shrinks the pair and its tail together. The layout script
        takes both from one number each.
-     - Not built yet: the fault comes with the model bench.
+     - fault weighted_pair_1x: g 1.002 and pole 0.559 from the model bench
+       at tt.
    * - D3
      - The loop's sign is set by the wiring between comparator and integrator,
        which neither leaf's LVS sees.
@@ -212,19 +223,59 @@ run of L2 covers.
      - The drawn cell is the core, listed in place of its leaves. comp_noise
        prints g with its sign through the core's ports (-4 with the integrator
        inputs swapped).
-     - lvs of signoff/core.toml; comparator_weight row; loop_stability when
-       the model bench exists.
+     - lvs of signoff/core.toml; comparator_weight row; loop_stability with
+       the fault integrator_inputs_swapped (g -4.007, pole 1.487 at tt).
    * - D4
      - Faults and configurations run one after the other, so the budget must
        allow for them.
      - costs CI margin
      - The budget is about 35 min; core.toml runs before nsadc.toml.
      - CI's time in README.md: `make test` took 2254 s in the clean-clone run
-       of commit d964a7f, over the budget, because a conversion on the
-       extracted core costs 120 to 134 s of CPU with every core busy.
+       of commit d964a7f and 3350 s in that of commit 692af20, with the three
+       agreement runs, over the budget, because a conversion on the extracted
+       core costs 110 to 134 s of CPU with every core busy.
    * - D5
      - Switching activity from another bench, absent under `signoff sim`,
        would feed the power row.
      - blocks power
-     - The conv_levels post will simulate the routed logic from its own run.
-     - Not built yet: the flow and the power post are pending.
+     - The conv_levels post simulates the routed netlist in Icarus, driven by
+       the clock, reset and comparator decisions of its own run, and runs
+       OpenSTA at the typical Liberty with the routed parasitics.
+     - power row; the post fails below 90 % of pins annotated and checks
+       that the gate-level codes equal the converter's.
+
+Findings of the model
+---------------------
+
+The model was built from the loop's charge equations, and its noise sources
+were checked one at a time against hand values before its figures were used.
+Two of its results differ from the plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The noise budget took C3's kT/C as shaped (8 uV). The kT/C that ns1
+       leaves on C3 stays there, and the next ns0 takes (1 - p) b g of it
+       back, which cancels C3's own share exactly when q = 0. It reaches the
+       code once through g, unshaped: 26 to 28 uV in band at OSR 8. The
+       noise without mismatch is about 68 uV, not 63 uV (SNR about 77 dB).
+     - costs margin
+     - None needed: sndr_osr8 keeps 5.7 dB at its worst corner. The datasheet
+       gives the budget as the model measures it.
+     - tests/test_model.py checks each kT/C source against its hand value;
+       the spectrum record prints the budget by source.
+   * - M2
+     - The power estimate took 1.15 uW for a kit flip-flop at 32 MHz. OpenSTA
+       on the routed netlist gives about 1.9 uW, and the stock clock tree and
+       speed mapping took the logic to 94.9 uW, about 161 uW in all.
+     - blocks power
+     - A clock tree of sg13g2_buf_1 without balancing loads, area mapping and
+       the gated code register take the logic to 76.7 uW.
+     - power row at four levels.

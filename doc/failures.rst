@@ -209,3 +209,46 @@ latch's wiring was made symmetric, the clean-clone CI run of commit d964a7f
 took 120 to 134 s a conversion with every core busy, and its slowest run
 (conv_dc at ff_1p32V_85C) 1614 s of its 1800, too close to the time-out. Each
 long bench now has 40 minutes.
+
+Logic power over the power row with the stock clock tree
+--------------------------------------------------------
+
+The first routed logic drew 94.9 uW at 32 MHz in OpenSTA, with the flow's
+default clock tree (sg13g2_buf_4 and balancing loads) and synthesis mapped for
+speed. With about 66 uW of analog power that is about 161 uW against the
+150 uW of the power row. The clock tree is now built of sg13g2_buf_1 without
+balancing loads, and synthesis maps for area, since every path has
+nanoseconds of slack. The code register's clock is enabled in cycle 15 only.
+Together these brought the logic to 76.7 uW. A register on the free clock
+costs about 1.9 uW in OpenSTA against the 1.15 uW that the power estimate
+assumed, and the 24 registers still on the free clock are the largest share.
+
+Clock gates split by area mapping
+---------------------------------
+
+With area mapping, Yosys built each AND clock gate as a NAND followed by an
+inverter, so a generated clock placed on the gate's output by cell name would
+have had the wrong sense or no pin. The SDC now finds each gate by walking from
+its enable register to the first two-input cell, and takes the sense from the
+timing arcs (flow/constraint.sdc). A generated clock on the gate hides the
+enable from OpenSTA's inferred gating checks, so data checks and multicycle
+paths stand in for them, and they give the same slacks as the inferred checks.
+
+Model bench stopped on an unstable loop
+---------------------------------------
+
+With the core's integrator inputs swapped the model's codes saturate, and the
+SNDR measurement stopped the model bench with "codes are constant: no tone"
+before the pole was printed. The bench crashed instead of failing
+loop_stability. It now prints the block figures and the pole first, and leaves
+the SNDR and the fitted noise transfer unprinted when they cannot be measured,
+so their rows fail as not measured and loop_stability fails on the pole (1.487).
+
+Agreement bench stopped after its transient
+-------------------------------------------
+
+The first agreement run at tt finished its 12 conversions and then stopped,
+because it loads bench/conv_post.py by path and that file had meanwhile begun
+to import its neighbour bench/logic_power.py, which was not on the module path.
+The bench now puts bench/ on the path before loading the post, and a pytest
+case loads the post in a fresh interpreter.

@@ -1,0 +1,435 @@
+goalnoiseshaper datasheet
+=========================
+
+goalnoiseshaper is a first-order noise-shaping SAR ADC hard macro for IHP SG13G2.
+A fully differential 10-bit SAR converts at 2 MS/s from a 32 MHz clock. After
+each conversion the residue on the DAC's top plates is shared onto C2 and then
+onto C3, a passive integrator with no amplifier, and the comparator adds C3's
+voltage through a second input pair four times wider than the main pair. This
+shapes the quantization and comparator noise with a zero at 0.75, so the
+converter reaches 73.7 dB SNDR in a 125 kHz band (OSR 8) at the worst corner
+without an OTA. No trim is used, and every offset below is untrimmed.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - pin
+     - direction
+     - value
+   * - vinp, vinn
+     - analog in
+     - 0.6 V common mode, 0.2 V to 1.0 V a side; full scale is +-vref
+       differential (1.6 Vpp), so one LSB is 1.5625 mV
+   * - vref
+     - analog in
+     - 0.8 V; DAC high level, top-plate reset level and C2/C3 preset
+   * - clk
+     - digital in
+     - 32 MHz, 16 cycles a conversion
+   * - rst_n
+     - digital in
+     - active low, at least 1 us at power-up; holds the phases idle and
+       presets C2 and C3 to 0.61 V with zero difference
+   * - code[9:0]
+     - digital out
+     - offset binary, 512 + vin/LSB, registered at the rising clk edge that
+       starts cycle 15
+   * - valid
+     - digital out
+     - high for cycle 15 of every conversion
+   * - vdd, vss
+     - supply
+     - 1.08 V to 1.32 V, -20 C to 85 C
+
+The input is sampled at the falling clk edge of cycle 2, and its code appears
+12.5 cycles (391 ns) later. The first code after rst_n rises belongs to the
+first full conversion, and the loop needs no settling conversions, because its
+pole is near zero.
+
+Conversion sequence
+-------------------
+
+Every phase edge is a clk edge, and switches that share a node are never on
+together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - cycle
+     - action
+   * - 0
+     - ns1 (C2 shares with C3) in the first half; input and top-plate
+       switches close, DAC drivers off
+   * - 1 to 2
+     - tracking; C2p shorted to C2n
+   * - 2, falling
+     - top-plate switches open (the sampling instant)
+   * - 3
+     - input switches open at the rising edge; trial code 512 at the falling
+       edge
+   * - 4 to 13
+     - bits 9 to 0: comparator clock high in the first half, bit set at the
+       falling edge
+   * - 14
+     - ns0 (C2 shares with the top plates) with the final code held
+   * - 15
+     - code and valid registered (the code register's clock is enabled in
+       this cycle only); drivers off at the falling edge
+
+Performance
+-----------
+
+The table gives every row of the specification with its figure at its worst
+corner. The source says whether the figure comes from the model (with
+parameters from block simulations at that corner), from the schematic of the
+DAC arrays, bootstraps and boosters with the drawn core extracted, or from the
+logic's own benches. Runs are named at the end of this note. Margin is the
+distance to the limit in the limit's unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 10 14 28
+
+   * - row
+     - figure (worst)
+     - limit
+     - margin
+     - worst corner
+     - source
+   * - sndr_osr8, -1 dBFS, lowest of 16 mismatch draws
+     - 73.66 dB
+     - >= 68 dB
+     - 5.66 dB
+     - ff_1p32V_85C
+     - model, run I
+   * - conversion_dc, 8-code mean at -0.6 FS
+     - 0.050 LSB
+     - <= 0.5 LSB
+     - 0.45 LSB
+     - all three
+     - transistors, core extracted, run I
+   * - conversion_levels at -0.95, -0.3, 0.3, 0.95 FS
+     - 0.100 LSB
+     - <= 0.5 LSB
+     - 0.40 LSB
+     - tt
+     - transistors, core extracted, run I
+   * - comparator_noise (estimate from .noise)
+     - 202.6 uV rms
+     - <= 250 uV
+     - 47.4 uV
+     - ff_1p32V_85C
+     - core extracted, run I
+   * - comparator_decision, 0.5 mV
+     - 8.59 ns
+     - <= 10 ns
+     - 1.41 ns
+     - ss_1p08V_m20C
+     - core extracted, run I
+   * - ntf_zero
+     - 0.7516 to 0.7519
+     - 0.705 to 0.795
+     - 0.043
+     - all three
+     - core extracted, run I
+   * - ntf_zero_mismatch, 30 samples
+     - 0.7514 to 0.7518
+     - 0.705 to 0.795
+     - 0.043
+     - tt
+     - core extracted, run I
+   * - power at -0.95, -0.3, 0.3, 0.95 FS
+     - 145.5 uW
+     - <= 150 uW
+     - 4.5 uW
+     - tt, -0.3 FS
+     - transistor transient plus OpenSTA on the routed logic, run I
+   * - model_agreement, model against transistors at -0.6 FS
+     - 0.125 LSB
+     - <= 0.5 LSB
+     - 0.375 LSB
+     - ff_1p32V_85C
+     - model and transistors, run I
+   * - loop_stability, pole
+     - 0.0172
+     - -0.5 to 0.5
+     - 0.483
+     - ss_1p08V_m20C
+     - model from measured b, p and g, run I
+   * - logic_bench, logic_reset
+     - 0 failures, 0 unknown outputs
+     - 0
+     - 0
+     - RTL
+     - Icarus, run I
+   * - logic_setup_slack, slow Liberty, 5 % derate, routed
+     - 2.19 ns
+     - >= 0 ns
+     - 2.19 ns
+     - slow library
+     - OpenROAD, run I
+   * - logic_hold_slack, fast Liberty, 5 % derate, routed
+     - 0.164 ns
+     - >= 0 ns
+     - 0.164 ns
+     - fast library
+     - OpenROAD, run I
+   * - logic_route, detailed-route violations
+     - 0
+     - 0
+     - 0
+     - one route
+     - OpenROAD, run I
+   * - sndr_osr8_stretch (printed, gates nothing)
+     - 73.66 dB
+     - >= 72 dB
+     - 1.66 dB
+     - ff_1p32V_85C
+     - model, run I
+   * - sndr_osr16_stretch (printed, gates nothing)
+     - 80.56 dB
+     - >= 77 dB
+     - 3.56 dB
+     - ff_1p32V_85C
+     - model, run I
+
+The comparator noise is an estimate. ngspice has no periodic noise analysis,
+so the preamplifier's .noise density at its mid-integration bias is taken over
+the noise bandwidth 1/(2 T_int) of the same transient.
+
+Model figures at each corner
+----------------------------
+
+The model bench simulates, at each corner, both DAC arrays with their
+bootstraps and boosters loaded by the extracted core (the ten bit steps, the
+input gain, b from ns0 and p from three ns1 events, and C3's hold over one
+conversion), and the core's comparator driven through its own top-plate and
+integrator ports at the common modes that the loop transient of the same run
+gives (g with its sign, the noise density and T_int). The model then converts a
+-1 dBFS tone of 4096 points at 32.7 kHz for 16 fixed-seed draws of the
+capacitor mismatch, with the noise of every switch and of the comparator. The
+capacitor mismatch follows the kit's cap_cmim mismatch model (a relative sigma
+of 1 %/sqrt(area in um^2)). For kT/C the model takes C3 from the core's
+cap_cmim devices and wiring on intp at the nominal capacitance density, and C2
+and C1 from the measured p and b. The model bench takes no comparator offset,
+which does not move the SNDR; the offset is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+   * - sndr_osr8, lowest / mean of 16 draws
+     - 73.96 / 76.90 dB
+     - 74.40 / 77.26 dB
+     - 73.66 / 76.54 dB
+   * - sndr_osr16, lowest
+     - 80.99 dB
+     - 81.33 dB
+     - 80.56 dB
+   * - lowest draw at OSR 8
+     - seed 3
+     - seed 3
+     - seed 3
+   * - zero p
+     - 0.7516
+     - 0.7516
+     - 0.7519
+   * - b
+     - 0.7388
+     - 0.7381
+     - 0.7396
+   * - g
+     - 4.007
+     - 4.005
+     - 4.008
+   * - pole q = p - (1 - p) b g
+     - 0.0165
+     - 0.0172
+     - 0.0162
+   * - zero and pole fitted to the model's record
+     - 0.7517, 0.0165
+     - 0.7516, 0.0172
+     - 0.7519, 0.0162
+   * - comparator noise
+     - 149.4 uV
+     - 111.8 uV
+     - 203.2 uV
+   * - input gain to the top plates
+     - 0.957
+     - 0.961
+     - 0.953
+   * - C3 kept over one conversion
+     - 1.00001
+     - 1.00000
+     - 0.99997
+   * - agreement.error_lsb (model / transistor 8-code mean)
+     - 0.000 (204.75 / 204.75)
+     - 0.000 (204.75 / 204.75)
+     - 0.125 (204.875 / 204.75)
+
+Noise budget at the worst corner (ff_1p32V_85C, seed 3, 65,536 points, each
+source alone over the nominal converter's quantization, referred to the
+input):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - source
+     - rms in the OSR 8 band
+   * - quantization, shaped
+     - 51.3 uV
+   * - comparator (203 uV), shaped
+     - 24.3 uV
+   * - kT/C of the sampling
+     - 15.4 uV
+   * - kT/C of ns0 and of the C2 clear
+     - 22.7 uV
+   * - kT/C of ns1, left on C3
+     - 28.2 uV
+   * - capacitor mismatch of draw 3, unshaped
+     - 77.2 uV
+   * - all together
+     - 102.6 uV (73.8 dB against the 0.254 V^2 tone)
+
+The kT/C that ns1 leaves on C3 is not shaped. C3 keeps p of it and the next
+ns0 takes (1 - p) b g of it back, which cancels exactly when q = 0, so it
+reaches the code once through g. Mismatch dominates at the lowest draw, whose
+mid-scale step is 1.37 LSB (about 3 sigma), through its third harmonic at
+98 kHz. At OSR 16 that harmonic leaves the band.
+
+.. image:: spectrum_osr8.png
+
+.. image:: sndr_osr.png
+
+.. image:: ntf.png
+
+Linearity, level and recovery
+-----------------------------
+
+These are records too long for CI, made by the model with the parameters of the
+worst corner (`make spectrum`, `make linearity`, `make levels` and
+`make recovery` with PARAMS set to the parameters.json that the model bench
+wrote at ff_1p32V_85C in run I).
+
+- Linearity, from a ramp histogram of 256 conversions a code over the 16
+  mismatch draws, noise on: worst DNL 0.230 LSB and worst INL -0.197 LSB, both
+  in draw 3 near mid-scale.
+- SNDR at OSR 8 against input level, draw 3: 17.6 dB at -60 dBFS, 54.4 dB at
+  -20 dBFS, 68.7 dB at -6 dBFS, 73.9 dB at -1 dBFS and 74.8 dB at 0 dBFS.
+- Recovery after an input held at 1.05 of full scale (either sign) for 20
+  conversions: the code is within 1 LSB of the input again 2 conversions after
+  the input returns, in every draw.
+
+.. image:: sndr_level.png
+
+Offset
+------
+
+The offset is untrimmed. The model converts a zero input 200 times (12
+conversions from reset, mean of the last 8) with the comparator's input-referred
+offset drawn from the spread of the comparator_offset row (sigma 3.88 mV, both
+pairs and the latch, 30 samples at tt on the extracted core, run C; run I gave
+the same 3.88 mV), and with
+the DAC's capacitor mismatch (`make offset`, tt parameters of run I). The loop
+passes the comparator's offset to the code with its DC gain (1 - p)/(1 - q),
+about 0.25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - spread
+     - sigma
+     - worst of 200
+   * - comparator offset alone
+     - 0.62 LSB (0.97 mV)
+     - +2.0 LSB
+   * - DAC mismatch alone
+     - 0.025 LSB (0.04 mV)
+     - -0.125 LSB
+   * - both
+     - 0.61 LSB (0.95 mV)
+     - +1.9 LSB
+
+Without mismatch the offset is 0.000 LSB in the model and the transistors'
+8-code mean lies within 0.1 LSB of the input at every corner and level.
+
+Power
+-----
+
+At typical, 1.2 V and 27 C, the analog part is the supply and reference power
+of the transistor transient over the last 8 of 12 conversions, and the logic
+part is OpenSTA's power of the routed netlist at the typical Liberty, with the
+routed parasitics and the activity of a gate-level simulation driven by the same
+run's clock, reset and comparator decisions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - level
+     - analog
+     - logic
+     - total
+     - limit
+   * - -0.95 FS
+     - 69.7 uW
+     - 75.6 uW
+     - 145.3 uW
+     - 150 uW
+   * - -0.3 FS
+     - 69.0 uW
+     - 76.5 uW
+     - 145.5 uW
+     - 150 uW
+   * - 0.3 FS
+     - 66.6 uW
+     - 76.7 uW
+     - 143.3 uW
+     - 150 uW
+   * - 0.95 FS
+     - 61.5 uW
+     - 76.8 uW
+     - 138.4 uW
+     - 150 uW
+
+The logic holds 201 cells (2,901 um2 of cell area). At 0.3 FS the registers
+take 52.8 uW of its power, the clock tree 16.0 uW and the gates 7.9 uW (the
+post's group report in the run of `signoff sim` below). The 24
+registers on the free clock cost about 1.9 uW each at 32 MHz. The code
+register's ten flip-flops are clocked in cycle 15 only and cost about 0.2 uW
+each.
+
+The core
+--------
+
+.. image:: core_layout.png
+
+The core (comparator and integrator with the wiring between them) is
+224.4 um by 325.7 um. It is drawn by layout/core.py, and signoff/core.toml
+runs DRC, LVS and extraction on it.
+
+Runs
+----
+
+- Run I: `.ci/run` in a clean clone of commit 692af20 with an empty HOME; every
+  row of the table above, the model figures at each corner and the faults.
+- Run C: `.ci/run` in a clean clone of commit d964a7f; the comparator offset
+  spread used for the offset above.
+- The model records (linearity, level, recovery, offset and the plots) were
+  made with `make spectrum`, `make linearity`, `make levels`, `make recovery`
+  and `make offset` from the parameters that the model bench of run I wrote.
+  spectrum_osr8.png, sndr_osr.png and ntf.png are build/records/spectrum's
+  spectrum.png, sndr_osr.png and ntf.png, and sndr_level.png is
+  build/records/levels' levels.png, all from the ff_1p32V_85C parameters.
+  core_layout.png is made by doc/plot_layout.py from build/layout/core.gds.

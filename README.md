@@ -22,14 +22,19 @@ voltage through a second input pair four times the main pair. The target is 68 d
 ## Results
 
 The comparator and the integrator are drawn as one cell, core, and every bench that holds
-them simulates its extracted netlist; the DAC arrays, bootstraps and boosters are still
-simulated from their schematics, and the model is not built yet. Each figure names its run:
+them simulates its extracted netlist; the DAC arrays, bootstraps and boosters are simulated
+from their schematics. The Python model takes its parameters from block simulations at each
+corner, and the SAR logic is routed by the kit's OpenROAD flow. doc/datasheet.rst gives
+every row of the specification with its figure, margin, corner and source. Each figure
+names its run:
 
 - run A: `signoff run signoff/nsadc.toml` in a clean clone of commit b49bd34, on the
   schematic with estimated wire loads and junction areas (run B: `signoff sim` of single
   benches on the same schematic, after the block benches started their top plates at vref);
 - run C: `.ci/run` in a clean clone of commit d964a7f with an empty HOME, the core extracted
-  by Magic from build/layout/core.gds (wiring capacitance, no wire resistance).
+  by Magic from build/layout/core.gds (wiring capacitance, no wire resistance);
+- run I: `.ci/run` in a clean clone of commit 692af20 with an empty HOME, the first run
+  with the model, the agreement bench, the routed logic and its power.
 
 Rows of the specification on transistors, schematic against extracted core:
 
@@ -42,10 +47,27 @@ Rows of the specification on transistors, schematic against extracted core:
 | ntf_zero | 0.705 to 0.795 | tt / ss / ff | 0.7524 / 0.7523 / 0.7527 | 0.7517 / 0.7516 / 0.7519 | -0.0007 / -0.0007 / -0.0008 |
 | ntf_zero_mismatch, 30 samples | 0.705 to 0.795 | tt | 0.7522 to 0.7525 | 0.7514 to 0.7518 | -0.0008 |
 | logic_bench, logic_reset | 0 | RTL | 0, 0 | 0, 0 | |
-| power, analog part only (the logic is not routed; row pending) | 150 uW | tt / ss / ff | 53.6 to 61.7 / 60.6 / 64.2 | 61.5 to 69.7 / 68.3 / 73.1 | about +8 |
+| power, analog part only | 150 uW | tt / ss / ff | 53.6 to 61.7 / 60.6 / 64.2 | 61.5 to 69.7 / 68.3 / 73.1 | about +8 |
 
-No row has a model figure yet: the model and the rows that rest on it (sndr_osr8,
-loop_stability, model_agreement) are listed in signoff/pending.
+Rows that rest on the model and the routed logic (run I):
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| sndr_osr8, lowest of 16 mismatch draws, -1 dBFS | 68 dB | 73.96 | 74.40 | 73.66 |
+| sndr_osr8_stretch (printed only) | 72 dB | 73.96 | 74.40 | 73.66 |
+| sndr_osr16_stretch (printed only) | 77 dB | 80.99 | 81.33 | 80.56 |
+| loop_stability, pole from measured b, p and g | -0.5 to 0.5 | 0.0165 | 0.0172 | 0.0162 |
+| model_agreement, 8-code means at -0.6 FS | 0.5 LSB | 0.000 | 0.000 | 0.125 |
+| power at -0.95, -0.3, 0.3, 0.95 FS (analog plus logic) | 150 uW | 145.3, 145.5, 143.3, 138.4 uW at tt | | |
+| logic_setup_slack (slow), logic_hold_slack (fast), logic_route | 0 | 2.19 ns, 0.164 ns, 0 violations | | |
+
+The model bench measures g = 4.005 to 4.008, b = 0.738 to 0.740 and p = 0.7516 to 0.7519,
+so the pole stays near 0.017. The lowest draw at OSR 8 is seed 3 at every corner: its
+mid-scale step is 1.37 LSB, and its third harmonic dominates the band. At -0.6 FS from
+reset the transistors' 8-code mean is 204.75 at every corner, and the model's is 204.75 at
+tt and ss and 204.875 at ff. The power splits into 61.5 to 69.7 uW of analog power from the
+transient and 75.6 to 76.8 uW of logic power from OpenSTA on the routed netlist (201 cells,
+2,901 um2), whose registers on the free clock take most of it.
 
 The extracted comparator decides 0.6 to 1.5 ns later because its preamplifier outputs carry
 42.5 fF of wiring each, against the 5 fF estimated on the schematic; the larger load also
@@ -88,6 +110,12 @@ switches the preset divider on during conversion in spice/integrator.sp and layo
 together, so LVS still matches; ntf_zero caught it at every corner (0.0003 to 0.0036).
 c2_unit_in_c3 wires one C2 unit into C3 in the layout script alone; LVS of signoff/core.toml
 caught it (C2 752.4 um2 and C3 5266.8 um2 of cap_cmim against 1504.8 and 4514.4).
+integrator_inputs_swapped and weighted_pair_1x change the core's schematic and layout script
+together; the model bench reads g = -4.0 (pole 1.49) and g = 1.0 (pole 0.56) through the
+core's ports, so loop_stability fails. ns0_overlap decodes ns0 so that it also fires in cycle
+0, over the sampling phases, and the logic bench reports 24 failures. In run I each of the
+four faults of signoff/nsadc.toml failed its row at every corner it ran (loop_stability
+0.558 to 0.560 and 1.486 to 1.487, ntf_zero 0.0003 to 0.0036, logic_bench 24 failures).
 
 Outside CI, and recorded here:
 
@@ -110,6 +138,14 @@ Outside CI, and recorded here:
   "timestep too small" and the mean at -0.95 FS moved, so the deck keeps trtol 1. With the
   core extracted and every core busy (run C) one conversion took 119.5 s at tt, 122.3 s at ss
   and 134.3 s at ff, and `make test` took 2254 s (37.6 minutes).
+- CI time (run I, 8 cores): `make test` took 3350 s (55.8 minutes): the flow 63 s, the rest of the
+  build, pytest and signoff/core.toml 44 s, the rows of signoff/nsadc.toml 3090 s and its four faults
+  153 s. Ten whole-converter runs of 12 conversions (conv_dc at three corners, conv_levels at
+  four levels and the agreement bench at three corners) took 1414 to 1599 s each at 110 to
+  133 s of CPU a conversion, in two waves on 8 cores. The other benches take at most 107 s a
+  run: the model bench 89 to 102 s a corner (its block decks; the model itself 0.2 s),
+  stress 107 s, cdac_dc 91 s, comp_delay 80 s, ntf_zero 78 s, comp_offset 75 s and
+  comp_noise 19 s. This is above the 30-minute aim and the 35 minutes of the plan.
 
 ![Two conversions at tt, -0.6 of full scale](doc/conv_dc_tt.png)
 
@@ -212,15 +248,21 @@ make test    # logic and layout, pytest, then signoff run on each configuration 
 make tables  # gm/ID, switch and inverter tables into build/tables
 make logic   # the logic's self-checking Icarus testbench
 make layout  # draws the core into build/layout/core.gds with KLayout
+make flow    # synthesis and the stock OpenROAD flow of the logic into build/flow
 make crossings  # the blocks' short benches at the three crossings (bench/crossings.toml, outside CI)
 make powerup    # conv_dc at ss_1p08V_m20C from 0 V supplies (outside CI)
+make spectrum PARAMS=file  # long model records, outside CI: spectrum, linearity, levels,
+                           # recovery and offset, from a parameters.json of the model bench
 ```
 
 The tools are those of the machine image: ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Python 3 with numpy, scipy, matplotlib and pytest
-(requirements.txt), and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS
-from `signoff run` is signed off. Until every row is met it ends SIGNOFF OPEN, and what is
-still open is listed in signoff/pending. No package had to be replaced.
+`$PDK_ROOT`, Icarus Verilog 13, KLayout 0.30 with the kit's PCells, Yosys, OpenROAD and
+OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scipy,
+matplotlib and pytest (versions pinned in requirements.txt), and `signoff`, the sign-off
+command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A
+configuration with a failing row that stands in signoff/pending ends SIGNOFF OPEN, and CI
+prints that list at its end. In run I both configurations ended SIGNOFF PASS with the list
+empty. No package had to be replaced.
 
 ## Layout of the repository
 
@@ -228,9 +270,11 @@ still open is listed in signoff/pending. No package had to be replaced.
 |---|---|
 | spice/ | one subcircuit a file, core.sp and nsadc.sp above the leaves |
 | bench/ | ngspice decks and their post scripts |
-| rtl/, tb/ | sar_logic.sv, its co-simulation wrapper and its self-checking testbench |
+| rtl/, tb/ | sar_logic.sv, its co-simulation wrapper, its self-checking testbench and the gate-level testbench of the power post |
+| model/ | the Python model, its SNDR and noise-transfer measurements, the model and agreement benches and their block decks, and the long records |
+| flow/ | ORFS configuration, SDC, flow script and flow bench of the logic |
 | tables/ | gm/ID and delay sweeps (make tables) |
 | layout/ | core.py, the KLayout script that draws the core |
 | signoff/ | the configurations (core.toml, then nsadc.toml), the locked limits and the pending list |
-| tests/ | pytest cases of the measurement scripts, and the planted faults in tests/faults/ |
-| doc/ | design review, design failures, the crossings, and the plots with their generators |
+| tests/ | pytest cases of the model, its measurements and the post scripts, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design failures, the crossings, and the plots with their generators |
