@@ -217,7 +217,7 @@ def add_logic_power(folder, table, codes, figures):
                         f"{list(codes)}, so it did not see this run's inputs")
     for name in ("sequential", "combinational", "clock"):
         figures[f"logic_{name}_uw"] = groups[name] * 1e6
-    figures["logic_annotated_pins"] = groups["annotated"]
+    figures["logic_annotated_share"] = groups["annotated"]
     figures["logic_power_uw"] = groups["total"] * 1e6
     figures["power_uw"] = figures["analog_power_uw"] + figures["logic_power_uw"]
 

@@ -7,6 +7,7 @@ import numpy as np
 
 from model.measure import noise_bandwidth_rms
 from model.nsadc import Parameters
+from model.transient import TransientError, check_log
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
@@ -101,10 +102,10 @@ def simulate(name, text, folder, wanted):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-    errors = [line for line in log.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if errors:
-        raise BlockError(f"{name}: {errors[0].strip()}")
+    try:
+        check_log(log, name)
+    except TransientError as err:
+        raise BlockError(str(err)) from None
     figures = {}
     for line in log.splitlines():
         match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)

@@ -145,7 +145,7 @@ def test_power_of_a_synthetic_run(tmp_path, capsys):
                    if " = " in line)
     logic = float(figures["logic_power_uw"])
     assert 10 < logic < 1000
-    assert float(figures["logic_annotated_pins"]) >= logic_power.MIN_ANNOTATED
+    assert float(figures["logic_annotated_share"]) >= logic_power.MIN_ANNOTATED
     assert float(figures["power_uw"]) == pytest.approx(float(figures["analog_power_uw"]) + logic,
                                                        rel=1e-5)
 
