@@ -424,6 +424,8 @@ Runs
 
 - Run I: `.ci/run` in a clean clone of commit 692af20 with an empty HOME; every
   row of the table above, the model figures at each corner and the faults.
+  Run J, the same on commit e226db6, gave every one of those figures again
+  exactly, and the same model parameters.
 - Run C: `.ci/run` in a clean clone of commit d964a7f; the comparator offset
   spread used for the offset above.
 - The model records (linearity, level, recovery, offset and the plots) were

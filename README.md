@@ -34,7 +34,10 @@ names its run:
 - run C: `.ci/run` in a clean clone of commit d964a7f with an empty HOME, the core extracted
   by Magic from build/layout/core.gds (wiring capacitance, no wire resistance);
 - run I: `.ci/run` in a clean clone of commit 692af20 with an empty HOME, the first run
-  with the model, the agreement bench, the routed logic and its power.
+  with the model, the agreement bench, the routed logic and its power; run J, the same on
+  commit e226db6 (the block decks take the transient's log check, and a post figure is
+  renamed), gave every row's figure and every fault's catch exactly as run I, with
+  `make test` in 3097 s.
 
 Rows of the specification on transistors, schematic against extracted core:
 
@@ -261,7 +264,7 @@ OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scip
 matplotlib and pytest (versions pinned in requirements.txt), and `signoff`, the sign-off
 command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A
 configuration with a failing row that stands in signoff/pending ends SIGNOFF OPEN, and CI
-prints that list at its end. In run I both configurations ended SIGNOFF PASS with the list
+prints that list at its end. In runs I and J both configurations ended SIGNOFF PASS with the list
 empty. No package had to be replaced.
 
 ## Layout of the repository
