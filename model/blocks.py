@@ -1,13 +1,12 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from model.measure import noise_bandwidth_rms
 from model.nsadc import Parameters
-from model.transient import TransientError, check_log
+from model.transient import TransientError, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
@@ -93,17 +92,8 @@ def compose(template, setting, extracted, params=None):
 
 
 def simulate(name, text, folder, wanted):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
     try:
-        check_log(log, name)
+        log = run_ngspice(text, folder, name)
     except TransientError as err:
         raise BlockError(str(err)) from None
     figures = {}

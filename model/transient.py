@@ -105,11 +105,10 @@ def read_result(folder, log):
                      cpu_s_per_conversion=figures["cpu_s_per_conversion"], figures=figures)
 
 
-def run(deck, folder, name="transient"):
-    """ngspice -b on the deck in folder; fails on any simulator error or a short record."""
+def run_ngspice(deck, folder, name):
+    """ngspice -b on the deck in folder; returns its log, and fails on any simulator error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "conv.txt").unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
@@ -117,5 +116,14 @@ def run(deck, folder, name="transient"):
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise TransientError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    check_log(log.read_text(), name)
-    return read_result(folder, log)
+    text = log.read_text()
+    check_log(text, name)
+    return text
+
+
+def run(deck, folder, name="transient"):
+    """The whole-converter deck in folder; fails on any simulator error or a short record."""
+    folder = Path(folder)
+    (folder / "conv.txt").unlink(missing_ok=True)
+    run_ngspice(deck, folder, name)
+    return read_result(folder, folder / f"{name}.log")
