@@ -33,7 +33,10 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	# The kit's PCell library writes and reads one fixed file in /tmp, so two layout builds at
+	# once (parallel fault builds) can break each other. The lock runs them one at a time.
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
+		klayout -zz -r layout/core.py
 
 # ROUTED LOGIC
 # The flow starts afresh whenever the logic or its configuration changes.

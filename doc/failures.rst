@@ -252,3 +252,14 @@ because it loads bench/conv_post.py by path and that file had meanwhile begun
 to import its neighbour bench/logic_power.py, which was not on the module path.
 The bench now puts bench/ on the path before loading the post, and a pytest
 case loads the post in a fresh interpreter.
+
+Parallel layout builds broke the kit's PCells
+---------------------------------------------
+
+In the clean-clone CI run of commit eb5fe1c the weighted_pair_1x fault's build
+(`make layout` in its own copy) stopped inside the kit's PCell library with a
+missing /tmp/bondpad_code_pre.py, so the fault counted as not caught. The
+library writes and reads that fixed file, and two fault builds of the drawn
+core ran at the same time. The layout build now holds a lock on one file in
+/tmp while KLayout runs, so the builds run one after the other. The two earlier
+CI runs passed because their builds did not overlap.
