@@ -90,3 +90,9 @@ $(RECORDS):
 
 clean:
 	rm -rf build
+
+# TONE RECORD ON TRANSISTORS, OUTSIDE CI
+# Eight segments of 35 conversions run at once, about 8 hours of CPU in all.
+tone: rtl layout
+	signoff sim bench/tone.toml tone --corner tt_1p20V_27C --samples 0 --out build/tone
+	$(PYTHON) -m model.tone plot build/tone/spec/tone/tt_1p20V_27C doc/tone_spectrum.png

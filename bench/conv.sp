@@ -6,6 +6,10 @@ conv: whole converter from reset, 12 conversions of a DC input at level times fu
 .param tramp=0
 .param trst={tramp + 1u}
 .param nconv=12
+* TONE, zero amplitude except in the tone record
+.param amplitude=0
+.param ftone=0
+.param phase=0
 .param tstop={trst + nconv*16*tclk + 120n}
 
 .include $ROOT/spice/nsadc.sp
@@ -20,10 +24,10 @@ vvref level_vref 0 pwl(0 {tramp > 0 ? 0 : vref} {tramp + 1p} {vref})
 rvref level_vref vref 10
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
-vinp level_vinp 0 {vcm + level*vref/2}
+vinp level_vinp 0 sin({vcm + level*vref/2} {amplitude/2} {ftone} 0 0 {phase})
 rinp level_vinp vinp 500
 cinp vinp 0 1p
-vinn level_vinn 0 {vcm - level*vref/2}
+vinn level_vinn 0 sin({vcm - level*vref/2} {-amplitude/2} {ftone} 0 0 {phase})
 rinn level_vinn vinn 500
 cinn vinn 0 1p
 
