@@ -7,7 +7,7 @@ JOBS ?= 2
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
 .PHONY: all rtl layout flow tables convert powerup test pytest signoff crossings logic clean \
-	records spectrum linearity levels recovery offset
+	records spectrum linearity levels recovery offset tone
 
 all: rtl convert
 
