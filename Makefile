@@ -6,10 +6,21 @@ JOBS ?= 2
 
 RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
 
-.PHONY: all rtl layout flow tables convert powerup test pytest signoff crossings logic clean \
+.PHONY: all packages rtl layout flow tables convert powerup test pytest signoff crossings logic clean \
 	records spectrum linearity levels recovery offset tone
 
 all: rtl convert
+
+# PYTHON PACKAGES
+# Installed once per requirements.txt, so both `make` and `make test` set up a fresh machine.
+PACKAGES := build/python-packages.stamp
+
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # LOGIC FOR CO-SIMULATION
 rtl: build/rtl/sar_cosim.vvp
@@ -96,3 +107,6 @@ clean:
 tone: rtl layout
 	signoff sim bench/tone.toml tone --corner tt_1p20V_27C --samples 0 --out build/tone
 	$(PYTHON) -m model.tone plot build/tone/spec/tone/tt_1p20V_27C doc/tone_spectrum.png
+
+# every Python step needs the packages
+convert powerup tables pytest signoff crossings tone $(RECORDS): $(PACKAGES)

@@ -7,7 +7,6 @@ cdac_dc: DAC offset, gain and mid-scale step of both arrays, loaded by the core
 .param tclk=31.25n
 .param lsb={2*vref/1024}
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND REFERENCE
 vvdd vdd_src 0 {vdd}

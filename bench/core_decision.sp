@@ -12,7 +12,6 @@ core_decision: decision time of the core alone, its top plates on capacitors of 
 .param t2={2*tclk}
 .param t3={3*tclk}
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND REFERENCE
 vvdd vdd_src 0 {vdd}

@@ -11,7 +11,7 @@ NETLIST = RESULTS / "6_final.v"
 PARASITICS = RESULTS / "6_final.spef"
 SDC = ROOT / "flow/constraint.sdc"
 TESTBENCH = ROOT / "tb/sar_logic_power_tb.sv"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 LIBERTY = KIT / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = [KIT / "verilog/sg13g2_stdcell.v", KIT / "verilog/sg13g2_udp.v"]
 

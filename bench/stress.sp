@@ -8,7 +8,6 @@ stress: worst terminal-pair voltage of the boosted devices over one conversion a
 .param tclk=31.25n
 .param up={vin > vcm ? 1 : 0}
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND REFERENCE
 vvdd vdd_src 0 {vdd}

@@ -125,8 +125,10 @@ Notes
   (gb). At the locked ss_1p08V_m20C corner with the input at 1.0 V, gb is
   still at 1.84 V when gbm reaches 0.27 V, so xgbc sees 1.575 V from drain
   to source, against 1.38 V at ff_1p32V_85C. The crossing
-  ss_1p08V_m20C_bcs reads 1.555 V. The device_stress row now holds at every
-  corner, not at the fast corner alone.
+  ss_1p08V_m20C_bcs reads 1.555 V. The device_stress row now holds at the
+  three corners of the locked limits, not at the fast corner alone. Slow and
+  typical devices at 1.32 V exceed it (1.762 V and 1.685 V), which the design
+  review keeps open as V5.
 - A first run of comp_noise at ss_1p08V_m20C_bcs reached its operating point
   only through ngspice's transient fallback, because C2 floated with rst low.
   The bench now keeps rst high, so the preset divider holds C2 and C3, and the

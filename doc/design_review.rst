@@ -184,7 +184,8 @@ run of L2 covers.
      - `.option xtrtol=7`, with KLU, was tried on the whole-converter deck. Three
        runs of seven stopped with "timestep too small" as a latch fired, and
        the mean at -0.95 of full scale moved by 0.125 LSB, so the deck keeps
-       trtol 1. doc/failures.rst holds the comparison.
+       trtol 1. The design failures note, section "xtrtol restored, runs stopped",
+       holds the comparison.
      - cpu_s_per_conversion, accepted_points and rejected_points printed by
        conv_dc and conv_levels.
    * - L2
@@ -194,7 +195,7 @@ run of L2 covers.
      - conv.sp takes a supply ramp (tramp). `make powerup` runs conv_dc at
        ss_1p08V_m20C with vdd and vref ramping from 0 V over 1 us, rst_n low
        until 1 us after the supplies are up, and every node at 0 V.
-     - The power-up run, outside CI, recorded in README.md.
+     - The power-up run, outside CI, recorded in the README.
    * - L3
      - cdac_dc loaded the top plates with an ideal 150 fF instead of the core.
      - breaks loading by the next stage
@@ -230,7 +231,7 @@ run of L2 covers.
        allow for them.
      - costs CI margin
      - The budget is about 35 min; core.toml runs before nsadc.toml.
-     - CI's time in README.md: `make test` took 2254 s in the clean-clone run
+     - CI's time in the README: `make test` took 2254 s in the clean-clone run
        of commit d964a7f and 3350 s in that of commit 692af20, with the three
        agreement runs, over the budget, because a conversion on the extracted
        core costs 110 to 134 s of CPU with every core busy.

@@ -168,8 +168,10 @@ Device stress held at the wrong corner
 When sampling ends, the bootstrap's pull-down takes node gbm to 0.27 V while
 the boosted node gb above the cascode xgbc is still at 1.84 V, so xgbc sees
 1.575 V at ss_1p08V_m20C against 1.38 V at ff_1p32V_85C. The crossings run
-found it. The device_stress row now holds at every corner, with the same
-1.65 V limit.
+found it. The device_stress row now holds at the three corners of the locked
+limits, with the same 1.65 V limit. It does not yet hold over the supply range: slow
+and typical devices at 1.32 V read 1.762 V and 1.685 V, an open item of the design
+review (V5).
 
 Comparator offset from the latch's wiring
 -----------------------------------------

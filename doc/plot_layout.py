@@ -1,3 +1,4 @@
+import os
 import sys
 
 import pya
@@ -5,7 +6,7 @@ import pya
 # Writes a PNG of the drawn core: klayout -zz -r doc/plot_layout.py -rd gds=... -rd png=...
 gds = globals().get("gds", "build/layout/core.gds")
 png = globals().get("png", "doc/core_layout.png")
-lyp = "/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = pya.LayoutView()
 view.load_layout(gds, True)

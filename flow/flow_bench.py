@@ -9,7 +9,7 @@ RESULTS = ROOT / "build/flow/results/ihp-sg13g2/sar_logic/base"
 ROUTE_LOG = ROOT / "build/flow/logs/ihp-sg13g2/sar_logic/base/5_2_route.log"
 ROUTE_REPORT = ROOT / "build/flow/reports/ihp-sg13g2/sar_logic/base/5_route_drc.rpt"
 SDC = ROOT / "flow/constraint.sdc"
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+LIBERTY = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 CORNERS = {"max": "sg13g2_stdcell_slow_1p08V_125C.lib", "min": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
 

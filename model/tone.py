@@ -22,7 +22,7 @@ TONE_HZ = TONE_BIN * FS / POINTS
 
 # Each segment starts from reset. The loop's pole is near 0, so the reset state is forgotten
 # within a conversion, and one more gives every kept residue a shaped predecessor; the third
-# is margin (doc/datasheet.rst, the tone record).
+# is margin (the datasheet, section Tone record).
 WARMUP = 3
 
 # Sampled input from the deck's sine against the source column that ngspice wrote.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = Path(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
 

@@ -144,7 +144,9 @@ def test_power_of_a_synthetic_run(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
                    if " = " in line)
     logic = float(figures["logic_power_uw"])
-    assert 10 < logic < 1000
+    # 35 storage cells at about 1.9 uW each at 32 MHz in OpenSTA give 66 uW, less the gated
+    # code register and more the clock buffers; a factor of 2 either way falls outside.
+    assert 55 < logic < 100
     assert float(figures["logic_annotated_share"]) >= logic_power.MIN_ANNOTATED
     assert float(figures["power_uw"]) == pytest.approx(float(figures["analog_power_uw"]) + logic,
                                                        rel=1e-5)
