@@ -1,23 +1,28 @@
+import itertools
 import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.signal import windows
+from scipy.optimize import least_squares
+from scipy.signal import welch
+from scipy.stats import f as f_distribution
 
-from model.nsadc import ideal_code
+from model.nsadc import BITS, ideal_code
 
 SAMPLE_RATE = 2e6
-WINDOW_LOBE = 5               # Blackman-Harris main lobe with margin, bins a side
-COHERENT_LEAKAGE = 1e-3       # neighbour bins against the peak, rectangular window
-MIN_NOISE_BINS = 4
+MIN_POINTS = 64
+FALSE_ALARM = 1e-6            # chance that a coherent record is taken for an off-grid one
+RAIL_LIMIT = 0.25             # part of a record at the ends of the code range
+FIT_SEGMENT = 256             # conversions a Welch segment
+FIT_SEGMENTS = 64             # least record, in segments
+FIT_BOUND = 0.999
+MIN_SHAPING = 0.05            # least distance of zero and pole
 
 
 @dataclass
 class BandPowers:
     signal: float             # code units^2
     noise: float              # noise and distortion in the band, DC excluded, code units^2
-    signal_hz: float
-    window: str
 
 
 def _series(values, name, minimum=1):
@@ -44,100 +49,144 @@ def _positive(value, name):
     return value
 
 
-def band_powers(codes, fs, band_hz, signal_hz=None, window="auto"):
-    data = _series(codes, "codes", minimum=16)
-    fs = _positive(fs, "fs")
-    band_hz = _positive(band_hz, "band_hz")
-    if band_hz > fs / 2:
-        raise ValueError(f"band {band_hz} Hz is above fs/2")
-    if window not in ("auto", "rect", "blackmanharris"):
-        raise ValueError(f"unknown window {window!r}")
-    count = data.size
+def _count(value, name, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} must be a whole number, got {value!r}")
+    if not low <= value <= high:
+        raise ValueError(f"{name} {value} lies outside {low} to {high}")
+    return int(value)
+
+
+def _loop_held(codes):
+    top = 2 ** BITS - 1
+    share = float(np.mean((codes <= 0) | (codes >= top)))
+    if share > RAIL_LIMIT:
+        raise ValueError(f"unstable loop: {share:.1%} of the codes sit at 0 or {top}, so the loop "
+                         "has run away or the input overloads it")
+
+
+def _leakage(spectrum, points, tone_bin, bins):
+    """Leakage of the tone into bins against the noise there, its offset in bins, and the limit."""
+    # First-order change of the record's spectrum as the tone moves off its bin. The image at
+    # negative frequency is kept, because it adds to the leakage of a tone a few bins from DC.
+    n = np.arange(points)
+    phasor = 2 * spectrum[tone_bin] / points
+    slope = np.real(1j * phasor * (2 * np.pi * n / points) * np.exp(2j * np.pi * tone_bin * n / points))
+    pattern = np.fft.rfft(slope)[bins]
+    weight = np.sum(np.abs(pattern) ** 2)
+    offset = float(np.real(np.vdot(pattern, spectrum[bins])) / weight)
+    residual = spectrum[bins] - offset * pattern
+    noise = np.sum(np.abs(pattern) ** 2 * np.abs(residual) ** 2) / weight
+    if noise <= 0:
+        return (0.0 if offset == 0 else math.inf), offset, math.inf
+
+    # The noise is taken from the same few bins, so the statistic follows an F distribution.
+    limit = float(f_distribution.isf(FALSE_ALARM, 1, 2 * len(bins) - 1))
+    return 2 * offset ** 2 * weight / noise, offset, limit
+
+
+def band_powers(codes, points, tone_bin, band_bins):
+    data = _series(codes, "codes", minimum=MIN_POINTS)
+    points = _count(points, "points", MIN_POINTS, 2 ** 30)
+    if data.size != points:
+        raise ValueError(f"the record holds {data.size} codes, not the {points} it was told: "
+                         "a truncated or padded record cannot be coherent")
+    tone_bin = _count(tone_bin, "tone_bin", 2, points // 2 - 1)
+    band_bins = _count(band_bins, "band_bins", 1, points // 2)
+    if tone_bin >= band_bins:
+        raise ValueError(f"the tone at bin {tone_bin} lies outside the band of {band_bins} bins")
+    _loop_held(data)
     data = data - data.mean()
     if not np.any(data):
         raise ValueError("codes are constant: no tone")
 
-    # One period of the tone must fit, or no bin can hold it.
-    if signal_hz is not None:
-        signal_hz = _positive(signal_hz, "signal_hz")
-        if signal_hz >= fs / 2:
-            raise ValueError(f"tone at {signal_hz:g} Hz is not below fs/2")
-        if count < fs / signal_hz:
-            raise ValueError(f"record of {count} samples is shorter than one period of the "
-                             f"{signal_hz:g} Hz tone ({fs / signal_hz:.1f} samples)")
+    # Coherent rectangular record only
+    spectrum = np.fft.rfft(data)
+    power = 2 * np.abs(spectrum) ** 2 / points ** 2
+    if points % 2 == 0:
+        power[-1] /= 2
+    largest = 1 + int(np.argmax(power[1:points // 2]))
+    if largest != tone_bin:
+        raise ValueError(f"the largest component is at bin {largest}, not at the tone's bin {tone_bin}")
+    bins = np.array([k for k in range(1, min(band_bins, points // 2 - 1) + 1) if k != tone_bin])
+    leakage, offset, limit = _leakage(spectrum, points, tone_bin, bins)
+    if leakage > limit:
+        raise ValueError(f"the tone is not on bin {tone_bin} of the {points}-point record (about "
+                         f"{offset:+.3g} bin off, its leakage {leakage:.3g} times the noise): the "
+                         "record is truncated or not coherent")
 
-    # Rectangular only when the tone sits on a bin.
-    rect = np.abs(np.fft.rfft(data)) ** 2
-    if signal_hz is not None:
-        peak = int(round(signal_hz * count / fs))
-    else:
-        peak = 1 + int(np.argmax(rect[1:count // 2]))
-    neighbours = max(rect[peak - 1] if peak >= 1 else 0.0,
-                     rect[peak + 1] if peak + 1 < rect.size else 0.0)
-    coherent = peak >= 2 and neighbours < COHERENT_LEAKAGE * rect[peak]
-    if window == "auto":
-        window = "rect" if coherent else "blackmanharris"
-    if window == "rect" and not coherent:
-        raise ValueError(f"the tone at bin {peak} is not coherent with the record; use a window")
-
-    if window == "rect":
-        taper = np.ones(count)
-        lobe = 0
-    else:
-        taper = windows.blackmanharris(count, sym=False)
-        lobe = WINDOW_LOBE
-    power = 2 * np.abs(np.fft.rfft(data * taper)) ** 2 / (count * np.sum(taper ** 2))
-    if signal_hz is None and window != "rect":
-        peak = 1 + int(np.argmax(power[1:count // 2]))
-    if peak <= 2 * lobe or peak < 1:
-        raise ValueError(f"the tone at bin {peak} is not resolved from DC: the record is "
-                         f"shorter than the {window} window needs ({2 * lobe + 1} cycles)")
-
-    band_bins = int(math.floor(band_hz * count / fs))
-    if peak + lobe > band_bins:
-        raise ValueError(f"the tone at {peak * fs / count:g} Hz lies outside the {band_hz:g} Hz band")
-    signal_bins = np.arange(peak - lobe, peak + lobe + 1)
-    excluded = set(range(0, lobe + 1)) | set(signal_bins.tolist())
-    noise_bins = [k for k in range(1, band_bins + 1) if k not in excluded]
-    if len(noise_bins) < MIN_NOISE_BINS:
-        raise ValueError(f"the band holds {len(noise_bins)} noise bins, at least {MIN_NOISE_BINS} are needed")
-
-    # The bins under the DC and signal lobes are counted at the mean density of the rest.
-    signal = float(np.sum(power[signal_bins]))
-    noise = float(np.mean(power[noise_bins]) * band_bins)
-    centroid = float(np.sum(signal_bins * power[signal_bins]) / signal)
-    return BandPowers(signal=signal, noise=noise, signal_hz=centroid * fs / count, window=window)
+    # The tone's own bin is counted at the mean of its neighbours.
+    signal = float(power[tone_bin])
+    noise = float(np.sum(power[1:band_bins + 1]) - signal
+                  + (power[tone_bin - 1] + power[tone_bin + 1]) / 2)
+    return BandPowers(signal=signal, noise=noise)
 
 
-def sndr_db(codes, fs, band_hz, signal_hz=None, window="auto"):
-    powers = band_powers(codes, fs, band_hz, signal_hz, window)
+def sndr_db(codes, points, tone_bin, band_bins):
+    powers = band_powers(codes, points, tone_bin, band_bins)
     if powers.noise <= 0:
         raise ValueError("no noise in the band: the record is not a converter output")
-    return 10 * math.log10(powers.signal / powers.noise), powers.signal_hz
+    return 10 * math.log10(powers.signal / powers.noise)
 
 
-def sndr_osr(codes, osr, fs=SAMPLE_RATE, signal_hz=None, window="auto"):
-    return sndr_db(codes, fs, fs / (2 * osr), signal_hz, window)
+def sndr_osr(codes, osr, points, tone_bin):
+    osr = _positive(osr, "osr")
+    if isinstance(points, bool) or not isinstance(points, (int, np.integer)):
+        raise ValueError(f"points must be a whole number, got {points!r}")
+    return sndr_db(codes, points, tone_bin, int(points // (2 * osr)))
 
 
-def noise_transfer(record):
-    """Zero and pole of y_n = q y_(n-1) - e_n + p e_(n-1) + c, fitted by least squares."""
-    dac = _series(record.dac, "dac", minimum=8)
-    error = _series(record.e, "e", minimum=8)
-    vin = _series(record.vin, "vin", minimum=8)
-    if not (dac.size == error.size == vin.size):
-        raise ValueError("dac, e and vin of the record differ in length")
+def noise_transfer(codes, vin, vref, segment=FIT_SEGMENT):
+    """Zero and pole of the noise transfer, fitted to the spectrum of the code error."""
+    data = _series(codes, "codes")
+    level = _series(vin, "vin")
+    vref = _positive(vref, "vref")
+    segment = _count(segment, "segment", 16, 2 ** 20)
+    if data.size != level.size:
+        raise ValueError(f"codes and vin differ in length ({data.size} and {level.size})")
+    needed = FIT_SEGMENTS * segment
+    if data.size < needed:
+        raise ValueError(f"the record of {data.size} conversions is shorter than the {needed} "
+                         "the noise-transfer fit needs")
+    _loop_held(data)
 
-    # The output error is taken at the DAC's own levels, which equal the codes for an ideal
-    # DAC. With the codes a mismatched DAC's error enters y and pulls the fit off the loop.
-    # The constant c takes the offset capacitor and any comparator offset.
-    output = dac - ideal_code(vin, record.vref)
-    regressors = np.column_stack([output[:-1], error[:-1], np.ones(dac.size - 1)])
-    target = output[1:] + error[1:]
-    solution, _, rank, _ = np.linalg.lstsq(regressors, target, rcond=None)
-    if rank < 3:
-        raise ValueError("the record does not excite the loop (rank-deficient fit)")
-    pole, zero = float(solution[0]), float(solution[1])
+    # Gain and offset of the whole path are taken off, so the tone leaves no line.
+    error = data - ideal_code(level, vref)
+    path = np.column_stack([np.ones(level.size), level])
+    error = error - path @ np.linalg.lstsq(path, error, rcond=None)[0]
+    frequency, density = welch(error, nperseg=segment, noverlap=segment // 2, window="hann",
+                               detrend="constant")
+    keep = (frequency > 0) & (frequency < 0.5)
+    if np.any(density[keep] <= 0):
+        raise ValueError("the code error has empty bins: the record is not a converter output")
+    delay = np.exp(-2j * np.pi * frequency[keep])
+    measured = np.log(density[keep])
+
+    # No white floor is fitted. Under a first-order shaped spectrum a floor only pulls the zero
+    # down, so the two cannot both be free, and the record must carry the quantization error
+    # alone (the model's noiseless record, with a busy input that keeps that error white).
+    def residual(values):
+        level_log, zero, pole = values
+        return (level_log + np.log(np.abs(1 - zero * delay) ** 2)
+                - np.log(np.abs(1 - pole * delay) ** 2) - measured)
+
+    # A zero and a pole mirrored through the unit circle give the same spectrum, so both are
+    # held inside it, and a few starts keep the fit off a local minimum.
+    bounds = ([-np.inf, -FIT_BOUND, -FIT_BOUND], [np.inf, FIT_BOUND, FIT_BOUND])
+    best = None
+    for zero, pole in itertools.product((-0.5, 0.0, 0.5), repeat=2):
+        result = least_squares(residual, [float(np.mean(measured)), zero, pole], bounds=bounds)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise ValueError("the noise-transfer fit did not converge")
+    zero, pole = float(best.x[1]), float(best.x[2])
+    if abs(zero - pole) < MIN_SHAPING:
+        raise ValueError(f"the code error is not shaped (zero {zero:.3f}, pole {pole:.3f}): a white "
+                         "error has no zero and pole of its own")
+    if max(abs(zero), abs(pole)) > 0.99:
+        raise ValueError(f"the fit ran to the unit circle (zero {zero:.3f}, pole {pole:.3f}): "
+                         "the code error is not first-order shaped")
     return zero, pole
 
 

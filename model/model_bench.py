@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from model.blocks import BlockError, measure_parameters
-from model.measure import noise_transfer, sndr_db, tone
-from model.nsadc import draw_mismatch, pole, simulate
+from model.measure import noise_transfer, sndr_osr, tone
+from model.nsadc import draw_mismatch, lsb, pole, simulate
 
 FS = 2e6
 POINTS = 4096
@@ -16,6 +16,9 @@ TONE_BIN = 67                # prime, 32.7 kHz, inside the OSR 16 band
 LEVEL_DBFS = -1.0
 SEEDS = range(1, 17)         # fixed mismatch and noise draws
 SETTLE = 64                  # conversions from reset left out of the spectrum
+FIT_POINTS = 2 ** 16         # noiseless record of the noise-transfer fit
+BUSY_LSB = 4.0               # uniform input added to its tone
+BUSY_SEED = 1
 
 
 def sndr_over_draws(params, vin):
@@ -26,8 +29,8 @@ def sndr_over_draws(params, vin):
         drawn = draw_mismatch(params, rng)
         codes = simulate(drawn, vin, rng=rng, noise=True).codes[SETTLE:]
         results.append((seed,
-                        sndr_db(codes, FS, FS / 16)[0],
-                        sndr_db(codes, FS, FS / 32)[0]))
+                        sndr_osr(codes, 8, POINTS, TONE_BIN),
+                        sndr_osr(codes, 16, POINTS, TONE_BIN)))
     results = np.array(results)
     worst = int(np.argmin(results[:, 1]))
     return {"sndr_osr8_db": float(results[:, 1].min()),
@@ -35,6 +38,12 @@ def sndr_over_draws(params, vin):
             "sndr_osr8_mean_db": float(results[:, 1].mean()),
             "sndr_osr16_mean_db": float(results[:, 2].mean()),
             "worst_seed": int(results[worst, 0])}
+
+
+def fit_input(vref):
+    """Tone of the fit record with a known uniform input added, so the quantization error is white."""
+    busy = np.random.default_rng(BUSY_SEED).uniform(-BUSY_LSB, BUSY_LSB, FIT_POINTS) * lsb(vref)
+    return tone(FIT_POINTS, FS, TONE_BIN * FIT_POINTS // POINTS, LEVEL_DBFS, vref) + busy
 
 
 def main():
@@ -76,11 +85,19 @@ def main():
         figures.update(sndr_over_draws(params, vin))
     except ValueError as err:
         print(f"sndr not measured: {err}")
+
+    # The fit takes a noiseless record, because kT/C noise outside the shaped error would pull
+    # the zero down.
     try:
-        nominal = simulate(params, vin, noise=False)
-        figures["fit_zero"], figures["fit_pole"] = noise_transfer(nominal)
+        fit_vin = fit_input(params.vref)
+        fit_codes = simulate(params, fit_vin, noise=False).codes
+        zero, fitted = noise_transfer(fit_codes, fit_vin, params.vref)
+        figures["fit_zero"], figures["fit_pole"] = zero, fitted
+        print(f"noise transfer of the nominal noiseless record: zero {zero:.4f} against p "
+              f"{params.p:.4f}, pole {fitted:.4f} against {pole(params.p, params.b, params.g):.4f} "
+              "from b, p and g")
     except ValueError as err:
-        print(f"noise transfer not fitted: {err}")
+        print(f"noise transfer not measured: {err}")
 
     figures["block_cpu_s"] = block_cpu
     figures["model_cpu_s"] = time.process_time() - simulated

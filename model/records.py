@@ -70,8 +70,9 @@ def settled(vin):
 
 
 def tone_input(count, dbfs, vref):
+    """Coherent tone near TONE_HZ, and its bin."""
     cycles = measure.prime_at_most(count * TONE_HZ / FS)
-    return measure.tone(count, FS, cycles, dbfs, vref), cycles * FS / count
+    return measure.tone(count, FS, cycles, dbfs, vref), cycles
 
 
 def save(figure, path):
@@ -97,13 +98,14 @@ class Summary:
 
 # DRAWS AT -1 DBFS
 def draw_sweep(params, say):
-    vin, signal_hz = tone_input(SHORT_RECORD, -1.0, params.vref)
+    vin, cycles = tone_input(SHORT_RECORD, -1.0, params.vref)
+    signal_hz = cycles * FS / SHORT_RECORD
     rows = []
     for seed in DRAW_SEEDS:
         draw, rng = drawn(params, seed)
         codes = simulate(draw, settled(vin), rng).codes[SETTLE:]
-        rows.append((seed, measure.sndr_osr(codes, 8, signal_hz=signal_hz)[0],
-                     measure.sndr_osr(codes, 16, signal_hz=signal_hz)[0]))
+        rows.append((seed, measure.sndr_osr(codes, 8, SHORT_RECORD, cycles),
+                     measure.sndr_osr(codes, 16, SHORT_RECORD, cycles)))
     osr8 = np.array([row[1] for row in rows])
     osr16 = np.array([row[2] for row in rows])
     lowest = rows[int(np.argmin(osr8))][0]
@@ -131,19 +133,20 @@ def chosen_seed(params, seed, say):
 # SPECTRUM
 def spectrum(params, folder, seed, say):
     seed = chosen_seed(params, seed, say)
-    vin, signal_hz = tone_input(LONG_RECORD, -1.0, params.vref)
+    vin, cycles = tone_input(LONG_RECORD, -1.0, params.vref)
+    signal_hz = cycles * FS / LONG_RECORD
     step = lsb(params.vref)
 
     def inband(mismatch, noise):
         values, rng = drawn(params, seed) if mismatch else (params, np.random.default_rng(seed))
         record = simulate(values, vin, rng, noise=noise)
-        powers = measure.band_powers(record.codes, FS, FS / 16, signal_hz=signal_hz)
+        powers = measure.band_powers(record.codes, LONG_RECORD, cycles, LONG_RECORD // 16)
         return record, powers.noise * step ** 2
 
     record, total = inband(True, True)
     codes = record.codes
-    osr8 = measure.sndr_osr(codes, 8, signal_hz=signal_hz)[0]
-    osr16 = measure.sndr_osr(codes, 16, signal_hz=signal_hz)[0]
+    osr8 = measure.sndr_osr(codes, 8, LONG_RECORD, cycles)
+    osr16 = measure.sndr_osr(codes, 16, LONG_RECORD, cycles)
     say()
     say(f"Spectrum: seed {seed}, {LONG_RECORD} conversions, -1 dBFS at {signal_hz / 1e3:.3f} kHz")
     say(f"sndr_osr8_db = {osr8:.2f}")
@@ -170,8 +173,13 @@ def spectrum(params, folder, seed, say):
     say(f"{'sum of the parts':28s}  {math.sqrt(sum(parts.values())) * 1e6:7.1f}")
     say(f"{'all together':28s}  {math.sqrt(total) * 1e6:7.1f}")
 
-    zero, pole = measure.noise_transfer(record)
+    # Noise transfer from the model bench's own noiseless record
+    fit_vin = bench.fit_input(params.vref)
+    fit_codes = simulate(params, fit_vin, noise=False).codes
+    zero, pole = measure.noise_transfer(fit_codes, fit_vin, params.vref)
     say()
+    say(f"Noise transfer: nominal noiseless record, {bench.FIT_POINTS} conversions, tone and a "
+        f"uniform input of +-{bench.BUSY_LSB:g} LSB")
     say(f"ntf_zero = {zero:.4f}")
     say(f"ntf_pole = {pole:.4f}")
 
@@ -194,7 +202,7 @@ def spectrum(params, folder, seed, say):
     save(figure, folder / "spectrum.png")
 
     ratios = [osr for osr in (2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64) if FS / (2 * osr) > 1.1 * signal_hz]
-    values = [measure.sndr_osr(codes, osr, signal_hz=signal_hz)[0] for osr in ratios]
+    values = [measure.sndr_osr(codes, osr, LONG_RECORD, cycles) for osr in ratios]
     figure, axes = plt.subplots(figsize=(5.0, 3.4))
     axes.semilogx(ratios, values, "o-", ms=3)
     axes.scatter([8, 16], [osr8, osr16], color="tab:red", zorder=3)
@@ -293,10 +301,11 @@ def levels(params, folder, seed, say):
     seed = chosen_seed(params, seed, say)
     rows = []
     for level in LEVELS_DBFS:
-        vin, signal_hz = tone_input(LEVEL_RECORD, level, params.vref)
+        vin, cycles = tone_input(LEVEL_RECORD, level, params.vref)
         draw, rng = drawn(params, seed)
         codes = simulate(draw, vin, rng).codes
-        rows.append((level, measure.sndr_osr(codes, 8, signal_hz=signal_hz)[0]))
+        rows.append((level, measure.sndr_osr(codes, 8, LEVEL_RECORD, cycles)))
+    signal_hz = cycles * FS / LEVEL_RECORD
     say()
     say(f"SNDR at OSR 8 against input level: seed {seed}, {LEVEL_RECORD} conversions, tone at {signal_hz / 1e3:.2f} kHz")
     say("level_dbfs  sndr_osr8_db")

@@ -147,7 +147,7 @@ def spectrum_figures(codes):
     from model.measure import sndr_osr
     figures = {}
     for osr in (8, 16):
-        figures[f"sndr_osr{osr}_db"] = sndr_osr(codes, osr, FS, TONE_HZ)[0]
+        figures[f"sndr_osr{osr}_db"] = sndr_osr(codes, osr, POINTS, TONE_BIN)
     figures.update(harmonics(codes, TONE_BIN))
     return figures
 
