@@ -132,8 +132,14 @@ def test_log_fails_on_a_simulator_error(line):
 
 
 def test_log_of_a_clean_run_passes():
-    check_log("Note: No compatibility mode selected!\nReducing trtol to 1 for xspice 'A' "
-              "devices\nUsing SPARSE 1.3 as Direct Linear Solver\n", "transient")
+    clean = ("Note: No compatibility mode selected!\nReducing trtol to 1 for xspice 'A' "
+             "devices\nUsing SPARSE 1.3 as Direct Linear Solver\n")
+    check_log(clean, "transient")
+
+    # The same log with one failure line must be stopped at that line.
+    with pytest.raises(TransientError) as caught:
+        check_log(clean + "run simulation(s) aborted\n", "transient")
+    assert str(caught.value) == "transient: run simulation(s) aborted"
 
 
 def test_run_fails_when_the_deck_writes_no_table(tmp_path):
