@@ -263,3 +263,31 @@ library writes and reads that fixed file, and two fault builds of the drawn
 core ran at the same time. The layout build now holds a lock on one file in
 /tmp while KLayout runs, so the builds run one after the other. The two earlier
 CI runs passed because their builds did not overlap.
+
+SNDR read from a truncated record
+---------------------------------
+
+The SNDR measurement fell back to a Blackman-Harris window whenever the tone was
+not on a bin. The model bench's 4096-point record less one sample read 30.55 dB,
+and less 2 to 96 samples 77.4 to 77.9 dB, with no error, and the window's
+sidelobes were counted as noise. The measurement is now told the record's length
+and the tone's bin and takes a coherent rectangular record only. A record of
+another length is refused, and so is a tone whose leakage into the band's bins
+stands out of their noise (a false alarm once in a million coherent records).
+The bench's record with its tone 0.01 bin off shows a leakage 1e5 times the
+noise.
+
+Noise transfer fitted to the model's own error
+----------------------------------------------
+
+The zero and pole were fitted to the model's internal quantization error and
+DAC level, so they returned the parameters exactly. They are now fitted to the
+spectrum of the code minus the ideal code. A white floor fitted beside the level, zero and pole left no unique answer,
+because a floor under a first-order shaped spectrum is the same as a lower zero.
+On the nominal noiseless record the fit returned a zero of 0.757 to 0.870 at
+equal cost, depending on its start. We fit no floor and take a noiseless record
+of 65536 conversions, with a uniform input of +-4 LSB added to the tone so that
+the quantization error stays white. Two cases still read wrong and stay in the
+tests as listed misses. With the model's noise on, the zero reads 0.68 to 0.69
+against 0.75. With the DAC mismatch of draw 3, the unshaped DAC error moves the
+pole to 0.085 against 0.
