@@ -8,7 +8,7 @@ import numpy as np
 
 from model.blocks import BlockError, measure_parameters
 from model.measure import noise_transfer, sndr_osr, tone
-from model.nsadc import draw_mismatch, lsb, pole, simulate
+from model.nsadc import draw_mismatch, lsb, mid_step_lsb, pole, simulate
 
 FS = 2e6
 POINTS = 4096
@@ -16,6 +16,7 @@ TONE_BIN = 67                # prime, 32.7 kHz, inside the OSR 16 band
 LEVEL_DBFS = -1.0
 SEEDS = range(1, 17)         # fixed mismatch and noise draws
 SETTLE = 64                  # conversions from reset left out of the spectrum
+MID_STEP_SEEDS = range(1001, 2001)  # DAC draws for the mid-scale step's spread
 FIT_POINTS = 2 ** 16         # noiseless record of the noise-transfer fit
 BUSY_LSB = 4.0               # uniform input added to its tone
 BUSY_SEED = 1
@@ -38,6 +39,14 @@ def sndr_over_draws(params, vin):
             "sndr_osr8_mean_db": float(results[:, 1].mean()),
             "sndr_osr16_mean_db": float(results[:, 2].mean()),
             "worst_seed": int(results[worst, 0])}
+
+
+def mid_step_spread(params):
+    """Mean and sigma of the mid-scale step over the DAC draws, for the transistors' mismatch run."""
+    steps = [mid_step_lsb(draw_mismatch(params, np.random.default_rng(seed)))
+             for seed in MID_STEP_SEEDS]
+    return {"mid_step_mean_lsb": float(np.mean(steps)),
+            "mid_step_sigma_lsb": float(np.std(steps, ddof=1))}
 
 
 def fit_input(vref):
@@ -65,6 +74,7 @@ def main():
     for k, step in enumerate(params.bit_step):
         figures[f"bit{k}_lsb"] = step / unit / 2 ** k
     figures.update(readings)
+    figures.update(mid_step_spread(params))
 
     print_figures(figures)
 

@@ -35,6 +35,12 @@ def pole(p, b, g):
     return p - (1.0 - p) * b * g
 
 
+def mid_step_lsb(params):
+    """DAC step from D = 511 to 512 in LSB of the sampled input."""
+    steps = params.bit_step
+    return float((steps[BITS - 1] - np.sum(steps[:BITS - 1])) / (params.input_gain * lsb(params.vref)))
+
+
 @dataclass
 class Parameters:
     vref: float

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import measure  # noqa: E402
 from model import model_bench as bench  # noqa: E402
 from model.nsadc import (Parameters, draw_mismatch, ideal_code, ideal_parameters,  # noqa: E402
-                         lsb, noise_sigmas, pole, simulate)
+                         lsb, mid_step_lsb, noise_sigmas, pole, simulate)
 
 VREF = 0.8
 LSB = lsb(VREF)
@@ -194,6 +194,27 @@ def test_mismatch_spreads_the_steps_as_the_kit_model_says():
     assert spread[:7] == pytest.approx(expected[:7], rel=0.15)
     assert np.mean([d.b for d in draws]) == pytest.approx(params.b, abs=1e-4)
     assert np.std([d.p for d in draws]) < 1e-3
+
+
+def test_mid_step_of_known_arrays():
+    params = ideal_parameters()
+    assert mid_step_lsb(params) == pytest.approx(1.0, abs=1e-12)
+
+    # bit 9 one unit heavy on both sides, and bit 0 missing
+    unit = params.bit_step[0]
+    heavy = dataclasses.replace(params, bit_step=params.bit_step + np.eye(10)[9] * unit)
+    assert mid_step_lsb(heavy) == pytest.approx(2.0, abs=1e-12)
+    missing = dataclasses.replace(params, bit_step=params.bit_step - np.eye(10)[0] * unit)
+    assert mid_step_lsb(missing) == pytest.approx(2.0, abs=1e-12)
+
+
+def test_mid_step_spread_follows_the_kit_law():
+    # 0.005 sqrt(1023) units a side, both sides averaged: 0.113 LSB. 1000 draws give the
+    # sigma within about 4.5 % at two standard errors.
+    figures = bench.mid_step_spread(ideal_parameters())
+    expected = 0.005 * math.sqrt(1023) / math.sqrt(2)
+    assert figures["mid_step_sigma_lsb"] == pytest.approx(expected, rel=0.045)
+    assert figures["mid_step_mean_lsb"] == pytest.approx(1.0, abs=0.02)
 
 
 def test_mismatch_draw_is_fixed_by_its_seed():
