@@ -21,12 +21,12 @@ build/rtl/sar_cosim.vvp: $(RTL)
 # MAIN JOB: WHOLE CONVERTER AT TYPICAL ON THE DEFAULT DC INPUT
 convert: rtl layout
 	signoff sim signoff/nsadc.toml conv_dc --corner $(CORNER) --samples 0
-	@grep -h "codes" build/signoff/nsadc.sim.conv_dc/spec/conv_dc/$(CORNER)/post.log
+	@grep -h "codes\|error_lsb" build/signoff/nsadc.sim.conv_dc/spec/conv_dc/$(CORNER)/command.log
 
 # POWER-UP FROM 0 V SUPPLIES AT THE SLOW CORNER
 powerup: rtl layout
 	signoff sim signoff/nsadc.toml conv_dc --corner ss_1p08V_m20C --samples 0 --at tramp=1e-6 --out build/powerup
-	@grep -h "codes" build/powerup/spec/conv_dc/ss_1p08V_m20C_tramp_1e-06/post.log
+	@grep -h "codes\|error_lsb" build/powerup/spec/conv_dc/ss_1p08V_m20C_tramp_1e-06/command.log
 
 # DRAWN CORE
 layout: build/layout/core.gds

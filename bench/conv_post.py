@@ -19,10 +19,11 @@ CONVERSIONS = 12
 AVERAGED = 8
 BITS = 10
 G_WEIGHT = 4.0
+CONVERSION_PERIOD = 500e-9
 
 REQUIRED = ["time", "level_vinp", "level_vinn", "level_vref", "level_vdd", "valid",
             "ns1", "c3p", "c3n", "i_vdd", "i_vref", "vgd_samp", "xadc.topp",
-            "xadc.topn", "xadc.clkc"] + [f"code{k}" for k in range(BITS)]
+            "xadc.topn", "xadc.clkc", "xadc.ns0"] + [f"code{k}" for k in range(BITS)]
 
 
 POWER_COLUMNS = list(logic_power.INPUTS.values())
@@ -124,6 +125,25 @@ def msb_window_change(table, threshold):
             continue
         changes.append(sample(time, diff, fall[0] - 1e-9) - sample(time, diff, rise[0] + 1e-9))
     return np.array(changes)
+
+
+def c3_states(table, valid_edges, threshold):
+    """C3's difference intn - intp, 1 ns before the ns0 that ends each conversion.
+
+    The comparator's sign, as the model's integrator state x. The read follows the last
+    decision, after C3's loss over the conversion, while the top plates hold the small
+    residue that C3 follows through its coupling.
+    """
+    time = table["time"]
+    rises = rising_edges(time, table["xadc.ns0"], threshold)
+    states = []
+    for edge in valid_edges:
+        before = rises[(rises < edge) & (rises > edge - CONVERSION_PERIOD)]
+        if len(before) != 1:
+            raise PostError(f"{len(before)} ns0 pulses in the conversion that ends at "
+                            f"{edge * 1e9:.1f} ns, expected one")
+        states.append(sample(time, table["c3n"] - table["c3p"], before[0] - 1e-9))
+    return np.array(states)
 
 
 def logic_threshold(table):

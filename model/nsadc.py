@@ -312,3 +312,29 @@ def simulate(params, vin, rng=None, noise=True):
 
     return _record(params, codes, np.array(residues), np.array(integrated), vin)
 
+
+
+def integrator_states(params, vin, codes):
+    """The integrator state x of simulate(), without noise, driven by given codes.
+
+    With the converter's own codes it repeats simulate().x. Given another converter's
+    codes it follows that converter's residues, so a code that one loop decides a
+    conversion before the other does not count as an error of the integrator.
+    """
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes)
+    if vin.ndim != 1 or vin.size == 0 or codes.shape != vin.shape:
+        raise ValueError(f"{codes.size} codes for {vin.size} inputs")
+    if not np.all((codes >= 0) & (codes < 2 ** BITS) & (codes == np.round(codes))):
+        raise ValueError("codes must be integers from 0 to 1023")
+    bits = (codes.astype(int)[:, None] >> np.arange(BITS)) & 1
+    residues = params.input_gain * vin + params.dac_zero - bits @ params.bit_step
+
+    states = np.zeros(vin.size)
+    x = 0.0
+    v2 = 0.0
+    for n in range(vin.size):
+        x = (params.p * x + (1 - params.p) * v2) * params.retention
+        states[n] = x
+        v2 = params.b * residues[n]
+    return states

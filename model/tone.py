@@ -10,7 +10,7 @@ import numpy as np
 
 from model.blocks import BlockError, measure_parameters
 from model.nsadc import Parameters, simulate
-from model.transient import TransientError, build_deck, load_post, run_ngspice
+from model.transient import TransientError, build_deck, load_post, run_ngspice, set_param
 
 FS = 2e6
 POINTS = 256
@@ -34,14 +34,6 @@ class ToneError(Exception):
 
 
 # DECK
-def set_param(deck, name, value):
-    pattern = re.compile(rf"^\.param {name}=.*$", re.MULTILINE)
-    found = pattern.findall(deck)
-    if len(found) != 1:
-        raise ToneError(f"{len(found)} lines '.param {name}=' in the deck, expected one")
-    return pattern.sub(f".param {name}={value}", deck)
-
-
 def segment_phase_deg(segment):
     """Source phase that puts record sample segment*KEPT - WARMUP at the first sampling."""
     first = segment * KEPT - WARMUP

@@ -30,7 +30,7 @@ class Transient:
     codes: np.ndarray
     mean_code: float
     vin: float                   # differential input, V
-    cpu_s_per_conversion: float
+    states: np.ndarray           # C3 difference of each conversion, V, as the model's x
     figures: dict
 
 
@@ -71,6 +71,14 @@ def build_deck(header, netlist, root=ROOT, converter=CONVERTER, bench=BENCH):
     return "\n".join(lines) + "\n"
 
 
+def set_param(deck, name, value):
+    pattern = re.compile(rf"^\.param {name}=.*$", re.MULTILINE)
+    found = pattern.findall(deck)
+    if len(found) != 1:
+        raise TransientError(f"{len(found)} lines '.param {name}=' in the deck, expected one")
+    return pattern.sub(f".param {name}={value}", deck)
+
+
 # RUN
 def load_post(path=POST):
     path = Path(path)
@@ -93,16 +101,18 @@ def check_log(text, name):
 
 
 def read_result(folder, log):
-    """Codes, 8-code mean and input of a finished run, by the conversion post's own functions."""
+    """Codes, C3 states and the post's figures of a finished run, by the post's own functions."""
     post = load_post()
     try:
         table = post.read_table(Path(folder) / "conv.txt")
         codes, figures = post.analyse(table, post.read_rusage(Path(log)))
+        valid_edges, _ = post.conversion_edges(table)
+        states = post.c3_states(table, valid_edges, post.logic_threshold(table))
     except post.PostError as err:
         raise TransientError(str(err)) from err
     vin = float(np.median(table["level_vinp"] - table["level_vinn"]))
-    return Transient(codes=codes, mean_code=figures["mean_code"], vin=vin,
-                     cpu_s_per_conversion=figures["cpu_s_per_conversion"], figures=figures)
+    return Transient(codes=codes, mean_code=figures["mean_code"], vin=vin, states=states,
+                     figures=figures)
 
 
 def run_ngspice(deck, folder, name):

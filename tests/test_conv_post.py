@@ -16,8 +16,12 @@ VREF = 0.8
 LSB = 2 * VREF / 1024
 
 
-def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0):
-    """A conv.txt and run.log as a conversion run leaves them."""
+def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0, states=None):
+    """A conv.txt and run.log as a conversion run leaves them.
+
+    states, if given, is C3's difference intn - intp of each conversion, set during its
+    ns1 and held to the next.
+    """
     step = 1e-9
     time = np.arange(0, (len(codes) + 1) * PERIOD, step)
     columns = {"time": time}
@@ -27,19 +31,24 @@ def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0
     columns["level_vdd"] = np.full_like(time, VDD)
     valid = np.zeros_like(time)
     ns1 = np.zeros_like(time)
+    ns0 = np.zeros_like(time)
     bits = np.zeros((10, len(time)))
     c3 = np.zeros_like(time)
     for k, code in enumerate(codes):
         start = (k + 1) * PERIOD
         ns1[(time >= start - PERIOD) & (time < start - PERIOD + 15e-9)] = VDD
+        ns0[(time >= start - 25e-9) & (time < start - 10e-9)] = VDD
         valid[(time >= start) & (time < start + 31e-9)] = VDD
         later = time >= start - 10e-9
         for bit in range(10):
             bits[bit, later] = VDD if (code >> bit) & 1 else 0.0
         if c3_diff_steps is not None:
             c3[time >= start - 200e-9] += c3_diff_steps[k]
+        if states is not None:
+            c3[time >= start - PERIOD + 10e-9] = -states[k]
     columns["valid"] = valid
     columns["ns1"] = ns1
+    columns["xadc.ns0"] = ns0
     columns["c3p"] = 0.61 + c3 / 2
     columns["c3n"] = 0.61 - c3 / 2
     clkc = np.zeros_like(time)
@@ -175,3 +184,37 @@ def test_missing_rejected_points_fails(tmp_path):
     (tmp_path / "run.log").write_text(text)
     status, _ = run_post(tmp_path)
     assert status != 0
+
+
+# C3 STATE AT EACH CONVERSION
+def table_and_edges(folder):
+    table = conv_post.read_table(folder / "conv.txt")
+    edges, _ = conv_post.conversion_edges(table)
+    return table, edges, conv_post.logic_threshold(table)
+
+
+def test_c3_states_read_before_ns0_with_the_comparator_sign(tmp_path):
+    states = np.linspace(-300e-6, 250e-6, 12)
+    synthetic_run(tmp_path, [205] * 12, -0.6 * VREF, states=states)
+    read = conv_post.c3_states(*table_and_edges(tmp_path))
+    assert read == pytest.approx(states, abs=1e-9)
+
+
+def test_c3_states_fail_without_ns0(tmp_path):
+    synthetic_run(tmp_path, [205] * 12, -0.6 * VREF)
+    table, edges, threshold = table_and_edges(tmp_path)
+    table["xadc.ns0"][table["time"] > 5 * PERIOD] = 0.0
+    with pytest.raises(conv_post.PostError, match="0 ns0 pulses"):
+        conv_post.c3_states(table, edges, threshold)
+
+
+def test_missing_ns0_column_fails(tmp_path):
+    synthetic_run(tmp_path, [205] * 12, -0.6 * VREF)
+    lines = (tmp_path / "conv.txt").read_text().splitlines()
+    names = lines[0].split()
+    kept = [k for k, name in enumerate(names) if name != "xadc.ns0"]
+    text = [" ".join(line.split()[k] for k in kept) for line in lines]
+    (tmp_path / "conv.txt").write_text("\n".join(text) + "\n")
+    status, figures = run_post(tmp_path)
+    assert status != 0
+    assert not figures
