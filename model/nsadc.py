@@ -313,7 +313,6 @@ def simulate(params, vin, rng=None, noise=True):
     return _record(params, codes, np.array(residues), np.array(integrated), vin)
 
 
-
 def integrator_states(params, vin, codes):
     """The integrator state x of simulate(), without noise, driven by given codes.
 

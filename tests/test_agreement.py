@@ -276,18 +276,19 @@ def test_c3_states_fail_without_an_ns0_pulse(tmp_path):
 
 
 def test_c3_limit_is_the_state_noise_at_the_coolest_corner():
-    # kT/C of ns1, and of ns0 and the C2 clear through 1 - p, on a state that keeps p of
-    # itself, at ss_1p08V_m20C with its measured p, b, g and input gain
+    # kT/C of ns1, and of the sampling, ns0 and the C2 clear through C2 and 1 - p, on a
+    # state that keeps p of itself, at ss_1p08V_m20C with its measured p, b, g and input gain
     params = replace(ideal_parameters(temperature_c=-20.0), p=0.7516, b=0.7381, g=4.005,
                      input_gain=0.961)
     c2 = params.c3 * (1 - params.p) / params.p
     params = replace(params, c2=c2, c1=c2 * params.b / (1 - params.b))
     sigma = noise_sigmas(params)
-    step = ((1 - params.p) ** 2 * (((1 - params.b) * sigma["clear"]) ** 2 + sigma["ns0"] ** 2)
-            + sigma["ns1"] ** 2)
+    c2_noise = ((params.b * sigma["sampling"]) ** 2 + ((1 - params.b) * sigma["clear"]) ** 2
+                + sigma["ns0"] ** 2)
+    step = (1 - params.p) ** 2 * c2_noise + sigma["ns1"] ** 2
     state = np.sqrt(step / (1 - params.p ** 2))
     noise_lsb = state * params.g / (params.input_gain * lsb(params.vref))
-    assert noise_lsb == pytest.approx(0.082, abs=0.001)
+    assert noise_lsb == pytest.approx(0.0855, abs=0.0005)
     assert C3_LIMIT <= noise_lsb
 
 
@@ -317,6 +318,15 @@ def test_deck_takes_the_power_up_ramp(run_files):
     deck = transient_deck(dict(environ, SIGNOFF_TRAMP="1e-6"))
     assert "\n.param tramp=1e-06\n" in deck
     assert "\n.param tramp=0\n" not in deck
+
+
+def test_bench_fails_outside_signoff(tmp_path):
+    environ = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}
+    result = subprocess.run([sys.executable, "-m", "model.conv_dc"], cwd=ROOT, env=environ,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER" in result.stderr
+    assert " = " not in result.stdout
 
 
 def test_post_loads_with_its_neighbours_in_a_fresh_interpreter():
