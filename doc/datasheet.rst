@@ -271,7 +271,7 @@ which does not move the SNDR; the offset is given below.
      - 1.00001
      - 1.00000
      - 0.99997
-   * - agreement.error_lsb (model / transistor 8-code mean)
+   * - model_agreement (model / transistor 8-code mean)
      - 0.000 (204.75 / 204.75)
      - 0.000 (204.75 / 204.75)
      - 0.125 (204.875 / 204.75)
@@ -312,6 +312,113 @@ mid-scale step is 1.37 LSB (about 3 sigma), through its third harmonic at
 .. image:: sndr_osr.png
 
 .. image:: ntf.png
+
+C3 against the model
+~~~~~~~~~~~~~~~~~~~~
+
+The conv_dc bench runs the model's block simulations, the 12-conversion
+transient and the model in one run, so conversion_dc, sampling_switch_stress,
+model_agreement and c3_agreement all read it. c3_agreement compares C3's
+difference (intn - intp, 1 ns before each ns0, after the last decision) with
+the model's integrator state x at each conversion, times g, in input-referred
+LSB (input gain times 2 vref / 1024). The model's integrator is driven by the
+same input and by the transistors' own codes, so both integrate the same
+residues. Run free, the model may place the odd code of the 204/205 pattern a
+conversion away from the transistors, and one code moves the state by
+(1 - p) b g, about 0.74 LSB, which would hide any error of the integrator.
+
+The transient and the model are both noiseless, so the figure is model error
+alone. We bound it by the rms kT/C noise that the state carries in the
+converter with its codes held, which the model draws and this comparison leaves
+out. With s, c, n0 and n1 the differential kT/C of the sampling, the C2 clear,
+ns0 and ns1, C2 holds b s, (1 - b) c and n0 after ns0, 1 - p of that reaches C3
+at ns1 together with n1, and C3 keeps p of its state, so the state's variance
+is ((1 - p)^2 (b^2 s^2 + (1 - b)^2 c^2 + n0^2) + n1^2) / (1 - p^2). At
+ss_1p08V_m20C (C3 = 6.8 pF, p = 0.7516, b = 0.7381, g = 4.005, input gain
+0.961) this gives 32.1 uV at C3, or 0.0855 LSB. tt gives 0.094 LSB and ff
+0.103 LSB. The limit is the coolest corner's figure rounded down, 0.08 LSB, at
+every corner.
+
+From the model alone, with the nominal parameters and on the conv_dc input, a
+broken model plays the transistors against the nominal integrator:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - broken loop
+     - c3_error_lsb
+     - against 0.08 LSB
+   * - g = 1
+     - 0.000
+     - not caught
+   * - b = 0.5
+     - 0.252
+     - caught
+   * - C3 retention 0.9
+     - 0.127
+     - caught
+
+g enters the decisions only, so the integrator's states from a given code
+sequence do not depend on it, and this row cannot see a wrong g. The model
+codes of g = 1 have the same 8-code mean, 204.75, so model_agreement does not
+see it either. g is held by comparator_weight on the core.
+
+In run K at tt C3 read 13.6 uV below the model's state at the first
+conversion, and 32.0 uV below it from the tenth on. That is about -8 uV a
+conversion that C3 gathers and the model does not, and 0.0857 LSB against the
+0.08 LSB limit, so the row is missed and stands in the pending list. The
+residues before ns0 were 16 uV above the model's. The loop block deck shows no
+such term (its three ns1 readings give -0.07 uV a conversion). Both codes had a
+mean of 204.75, with the odd codes a position apart, and the free comparison
+would have read 0.66 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12
+
+   * - conversion
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - C3, uV
+     - -13.6
+     - 231.0
+     - 140.9
+     - 73.2
+     - 22.4
+     - 257.5
+   * - model, uV
+     - 0.0
+     - 249.8
+     - 162.9
+     - 97.6
+     - 48.5
+     - 286.3
+   * - conversion
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+   * - C3, uV
+     - 160.8
+     - 88.1
+     - 33.6
+     - 265.9
+     - 167.1
+     - 92.8
+   * - model, uV
+     - 190.3
+     - 118.2
+     - 64.0
+     - 297.9
+     - 199.1
+     - 124.8
 
 Linearity, level and recovery
 -----------------------------
@@ -428,6 +535,10 @@ Runs
   exactly, and the same model parameters.
 - Run C: `.ci/run` in a clean clone of commit d964a7f; the comparator offset
   spread used for the offset above.
+- Run K: `signoff sim signoff/nsadc.toml conv_dc --corner tt_1p20V_27C
+  --samples 0` on commit b7a8a1e; the C3 comparison above. It took 1563 s
+  of wall time and 123.0 s of CPU a conversion, and gave error_lsb 0.05 and
+  model_error_lsb 0.000 (204.75 against 204.75).
 - The model records (linearity, level, recovery, offset and the plots) were
   made with `make spectrum`, `make linearity`, `make levels`, `make recovery`
   and `make offset` from the parameters that the model bench of run I wrote.

@@ -263,3 +263,17 @@ library writes and reads that fixed file, and two fault builds of the drawn
 core ran at the same time. The layout build now holds a lock on one file in
 /tmp while KLayout runs, so the builds run one after the other. The two earlier
 CI runs passed because their builds did not overlap.
+
+C3 gathers an offset that the model lacks
+-----------------------------------------
+
+In run K (conv_dc at tt) C3's difference fell behind the model's integrator
+state by about 8 uV a conversion, on the same input and codes, and settled
+32 uV below it. Through g that is 0.0857 LSB against the 0.08 LSB of
+c3_agreement. The share at ns0 put the top plates 13 uV below b times the
+residue before it, and the residues themselves were 16 uV above the model's.
+The loop block deck, whose comparator clock is held low and whose code comes
+from ideal sources, shows no such term. The cause inside the conversion (the
+comparator's activity, the logic-driven DAC drivers, or the supply through
+1 ohm) is not yet found, so the model has no fix and c3_agreement stands in
+the pending list.
