@@ -20,6 +20,7 @@ AVERAGED = 8
 BITS = 10
 G_WEIGHT = 4.0
 CONVERSION_PERIOD = 500e-9
+HELD_AFTER_NS1 = 62.5e-9      # two clock periods, as the loop block deck
 
 REQUIRED = ["time", "level_vinp", "level_vinn", "level_vref", "level_vdd", "valid",
             "ns1", "c3p", "c3n", "i_vdd", "i_vref", "vgd_samp", "xadc.topp",
@@ -127,23 +128,34 @@ def msb_window_change(table, threshold):
     return np.array(changes)
 
 
-def c3_states(table, valid_edges, threshold):
-    """C3's difference intn - intp, 1 ns before the ns0 that ends each conversion.
+def pulse_in_conversion(rises, edge, name):
+    """The one rising edge of a phase inside the conversion that ends at a valid edge."""
+    inside = rises[(rises < edge) & (rises > edge - CONVERSION_PERIOD)]
+    if len(inside) != 1:
+        raise PostError(f"{len(inside)} {name} pulses in the conversion that ends at "
+                        f"{edge * 1e9:.1f} ns, expected one")
+    return inside[0]
 
-    The comparator's sign, as the model's integrator state x. The read follows the last
-    decision, after C3's loss over the conversion, while the top plates hold the small
-    residue that C3 follows through its coupling.
+
+def c3_states(table, valid_edges, threshold):
+    """C3's difference intn - intp at the decisions and held, for each conversion.
+
+    Both use the comparator's sign, as the model's integrator state x. The first is read
+    1 ns before ns0, after the last decision, where the comparator has just used it. The
+    second is read two clock periods after ns1 rises, where the loop block deck reads C3:
+    the top plates are held at zero difference then, and C3 holds its charge without the
+    decision phase's coupling.
     """
     time = table["time"]
-    rises = rising_edges(time, table["xadc.ns0"], threshold)
-    states = []
+    difference = table["c3n"] - table["c3p"]
+    ns0 = rising_edges(time, table["xadc.ns0"], threshold)
+    ns1 = rising_edges(time, table["ns1"], threshold)
+    decisions, held = [], []
     for edge in valid_edges:
-        before = rises[(rises < edge) & (rises > edge - CONVERSION_PERIOD)]
-        if len(before) != 1:
-            raise PostError(f"{len(before)} ns0 pulses in the conversion that ends at "
-                            f"{edge * 1e9:.1f} ns, expected one")
-        states.append(sample(time, table["c3n"] - table["c3p"], before[0] - 1e-9))
-    return np.array(states)
+        decisions.append(sample(time, difference, pulse_in_conversion(ns0, edge, "ns0") - 1e-9))
+        held.append(sample(time, difference,
+                           pulse_in_conversion(ns1, edge, "ns1") + HELD_AFTER_NS1))
+    return np.array(decisions), np.array(held)
 
 
 def logic_threshold(table):

@@ -12,18 +12,22 @@ AVERAGED = 8
 
 
 def c3_error(params, transistors):
-    """Largest difference of C3's state from the model's, referred to the input through g, LSB.
+    """Largest difference of C3 from the model's state, at the decisions and held, in LSB.
 
-    The model's integrator takes the transistors' own codes, so both integrate the same
-    residues and only the integrator and the DAC it sees can differ.
+    Referred to the input through g. The model's integrator takes the transistors' own
+    codes, so both integrate the same residues and only the integrator and the DAC it sees
+    can differ.
     """
-    states = np.asarray(transistors.states, dtype=float)
     codes = np.asarray(transistors.codes)
-    if states.shape != codes.shape:
-        raise TransientError(f"{states.size} C3 states for {codes.size} conversions")
     model = integrator_states(params, np.full(codes.size, transistors.vin), codes)
-    step = params.input_gain * lsb(params.vref)
-    return float(np.max(np.abs(states - model)) * abs(params.g) / step), model
+    scale = abs(params.g) / (params.input_gain * lsb(params.vref))
+    errors = []
+    for states in (transistors.states, transistors.held_states):
+        states = np.asarray(states, dtype=float)
+        if states.shape != codes.shape:
+            raise TransientError(f"{states.size} C3 states for {codes.size} conversions")
+        errors.append(float(np.max(np.abs(states - model)) * scale))
+    return errors[0], errors[1], model
 
 
 def compare(params, transistors):
@@ -33,12 +37,13 @@ def compare(params, transistors):
     if len(codes) != len(transistors.codes) or len(codes) < AVERAGED:
         raise TransientError(f"{len(codes)} model codes for {len(transistors.codes)} conversions")
     model_mean = float(np.mean(codes[-AVERAGED:]))
-    c3_error_lsb, states = c3_error(params, transistors)
+    c3_error_lsb, c3_held_error_lsb, states = c3_error(params, transistors)
 
     figures = dict(transistors.figures)
     figures.update({"model_error_lsb": abs(model_mean - transistors.mean_code),
                     "model_mean_code": model_mean,
                     "c3_error_lsb": c3_error_lsb,
+                    "c3_held_error_lsb": c3_held_error_lsb,
                     "model_p": params.p,
                     "model_b": params.b,
                     "model_g": params.g,
@@ -70,6 +75,7 @@ def main():
     print("codes: transistors " + " ".join(str(code) for code in transistors.codes))
     print("codes: model " + " ".join(str(code) for code in codes))
     print("c3 state uV: transistors " + " ".join(f"{x * 1e6:.1f}" for x in transistors.states))
+    print("c3 state uV: held " + " ".join(f"{x * 1e6:.1f}" for x in transistors.held_states))
     print("c3 state uV: model " + " ".join(f"{x * 1e6:.1f}" for x in states))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -30,7 +30,8 @@ class Transient:
     codes: np.ndarray
     mean_code: float
     vin: float                   # differential input, V
-    states: np.ndarray           # C3 difference of each conversion, V, as the model's x
+    states: np.ndarray           # C3 difference at each conversion's decisions, V
+    held_states: np.ndarray      # the same, held after ns1, V
     figures: dict
 
 
@@ -107,12 +108,12 @@ def read_result(folder, log):
         table = post.read_table(Path(folder) / "conv.txt")
         codes, figures = post.analyse(table, post.read_rusage(Path(log)))
         valid_edges, _ = post.conversion_edges(table)
-        states = post.c3_states(table, valid_edges, post.logic_threshold(table))
+        states, held = post.c3_states(table, valid_edges, post.logic_threshold(table))
     except post.PostError as err:
         raise TransientError(str(err)) from err
     vin = float(np.median(table["level_vinp"] - table["level_vinn"]))
     return Transient(codes=codes, mean_code=figures["mean_code"], vin=vin, states=states,
-                     figures=figures)
+                     held_states=held, figures=figures)
 
 
 def run_ngspice(deck, folder, name):

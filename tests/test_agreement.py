@@ -92,6 +92,7 @@ def test_result_reads_codes_mean_input_and_states(tmp_path):
     assert result.mean_code == pytest.approx(204.75)
     assert result.vin == pytest.approx(VDIFF)
     assert result.states == pytest.approx(states, abs=1e-9)
+    assert result.held_states == pytest.approx(states, abs=1e-9)
     assert result.figures["cpu_s_per_conversion"] == pytest.approx(10.0)
 
 
@@ -159,12 +160,14 @@ def test_run_fails_when_the_deck_writes_no_table(tmp_path):
 
 
 # COMPARISON
-def transient_of(codes, states=None):
+def transient_of(codes, states=None, held=None):
     codes = np.asarray(codes)
     if states is None:
         states = integrator_states(ideal_parameters(), np.full(codes.size, VDIFF), codes)
+    held = states if held is None else held
     return Transient(codes=codes, mean_code=float(np.mean(codes[-8:])), vin=VDIFF,
-                     states=np.asarray(states), figures={"cpu_s_per_conversion": 100.0})
+                     states=np.asarray(states), held_states=np.asarray(held),
+                     figures={"cpu_s_per_conversion": 100.0})
 
 
 def model_run(params=None):
@@ -228,9 +231,12 @@ def test_c3_error_of_a_known_difference(offset, conversion):
     model = model_run(params)
     states = model.x.copy()
     states[conversion] += offset
-    error, _ = c3_error(params, transient_of(model.codes, states))
+    error, held_error, _ = c3_error(params, transient_of(model.codes, states, model.x))
     assert error == pytest.approx(100e-6 * 4 / (params.input_gain * lsb(params.vref)), rel=1e-9)
     assert error == pytest.approx(0.2698, abs=1e-4)
+    assert held_error == pytest.approx(0.0, abs=1e-9)
+    held_error = c3_error(params, transient_of(model.codes, model.x, states))[1]
+    assert held_error == pytest.approx(0.2698, abs=1e-4)
 
 
 def test_c3_error_takes_the_worst_conversion_in_either_order():
@@ -240,7 +246,7 @@ def test_c3_error_takes_the_worst_conversion_in_either_order():
         states = model.x.copy()
         states[small] += 20e-6
         states[large] -= 60e-6
-        error, _ = c3_error(params, transient_of(model.codes, states))
+        error = c3_error(params, transient_of(model.codes, states))[0]
         assert error == pytest.approx(60e-6 * 4 / (params.input_gain * lsb(params.vref)))
 
 
@@ -258,7 +264,9 @@ def test_c3_error_fails_on_a_short_record():
     params = ideal_parameters()
     model = model_run(params)
     with pytest.raises(TransientError, match="11 C3 states for 12 conversions"):
-        c3_error(params, transient_of(model.codes, model.x[:11]))
+        c3_error(params, transient_of(model.codes, model.x[:11], model.x))
+    with pytest.raises(TransientError, match="11 C3 states for 12 conversions"):
+        c3_error(params, transient_of(model.codes, model.x, model.x[:11]))
 
 
 def test_c3_states_fail_without_an_ns0_pulse(tmp_path):
@@ -272,6 +280,20 @@ def test_c3_states_fail_without_an_ns0_pulse(tmp_path):
     text = [lines[0]] + [" ".join(row) for row in rows]
     (tmp_path / "conv.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(TransientError, match="0 ns0 pulses"):
+        read_result(tmp_path, tmp_path / "run.log")
+
+
+def test_c3_states_fail_without_an_ns1_pulse(tmp_path):
+    synthetic_run(tmp_path, [204] * 12, VDIFF)
+    lines = (tmp_path / "conv.txt").read_text().splitlines()
+    column = lines[0].split().index("ns1")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        if 3e-6 < float(row[0]) < 3.2e-6:
+            row[column] = "0.000000000e+00"
+    text = [lines[0]] + [" ".join(row) for row in rows]
+    (tmp_path / "conv.txt").write_text("\n".join(text) + "\n")
+    with pytest.raises(TransientError, match="0 ns1 pulses"):
         read_result(tmp_path, tmp_path / "run.log")
 
 
@@ -305,7 +327,7 @@ def test_c3_limit_is_the_state_noise_at_the_coolest_corner():
 def test_broken_loops_against_the_c3_limit(change, expected, caught):
     nominal = ideal_parameters()
     broken = model_run(replace(nominal, **change))
-    error, _ = c3_error(nominal, transient_of(broken.codes, broken.x))
+    error = c3_error(nominal, transient_of(broken.codes, broken.x))[0]
     assert error == pytest.approx(expected, abs=0.001)
     assert (error > C3_LIMIT) == caught
 

@@ -36,7 +36,7 @@ def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0
     c3 = np.zeros_like(time)
     for k, code in enumerate(codes):
         start = (k + 1) * PERIOD
-        ns1[(time >= start - PERIOD) & (time < start - PERIOD + 15e-9)] = VDD
+        ns1[(time >= start - PERIOD + 20e-9) & (time < start - PERIOD + 35e-9)] = VDD
         ns0[(time >= start - 25e-9) & (time < start - 10e-9)] = VDD
         valid[(time >= start) & (time < start + 31e-9)] = VDD
         later = time >= start - 10e-9
@@ -45,7 +45,7 @@ def synthetic_run(folder, codes, vdiff, c3_diff_steps=None, droop=None, cpu=24.0
         if c3_diff_steps is not None:
             c3[time >= start - 200e-9] += c3_diff_steps[k]
         if states is not None:
-            c3[time >= start - PERIOD + 10e-9] = -states[k]
+            c3[time >= start - PERIOD + 25e-9] = -states[k]
     columns["valid"] = valid
     columns["ns1"] = ns1
     columns["xadc.ns0"] = ns0
@@ -196,8 +196,25 @@ def table_and_edges(folder):
 def test_c3_states_read_before_ns0_with_the_comparator_sign(tmp_path):
     states = np.linspace(-300e-6, 250e-6, 12)
     synthetic_run(tmp_path, [205] * 12, -0.6 * VREF, states=states)
-    read = conv_post.c3_states(*table_and_edges(tmp_path))
-    assert read == pytest.approx(states, abs=1e-9)
+    decisions, held = conv_post.c3_states(*table_and_edges(tmp_path))
+    assert decisions == pytest.approx(states, abs=1e-9)
+    assert held == pytest.approx(states, abs=1e-9)
+
+
+def test_c3_states_tell_the_decisions_from_the_held_charge(tmp_path):
+    # a shift of C3 from 100 ns after ns1 to the end of the conversion, as the
+    # decision phase's coupling, is seen at ns0 and not two clock periods after ns1
+    states = np.full(12, 100e-6)
+    synthetic_run(tmp_path, [205] * 12, -0.6 * VREF, states=states)
+    table, edges, threshold = table_and_edges(tmp_path)
+    time = table["time"]
+    for edge in edges:
+        window = (time > edge - PERIOD + 100e-9) & (time < edge)
+        table["c3p"][window] -= 10e-6
+        table["c3n"][window] += 10e-6
+    decisions, held = conv_post.c3_states(table, edges, threshold)
+    assert decisions == pytest.approx(states + 20e-6, abs=1e-9)
+    assert held == pytest.approx(states, abs=1e-9)
 
 
 def test_c3_states_fail_without_ns0(tmp_path):
