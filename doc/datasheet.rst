@@ -365,13 +365,24 @@ codes of g = 1 have the same 8-code mean, 204.75, so model_agreement does not
 see it either. g is held by comparator_weight on the core.
 
 In run K at tt C3 read 13.6 uV below the model's state at the first
-conversion, and 32.0 uV below it from the tenth on. That is about -8 uV a
-conversion that C3 gathers and the model does not, and 0.0857 LSB against the
-0.08 LSB limit, so the row is missed and stands in the pending list. The
-residues before ns0 were 16 uV above the model's. The loop block deck shows no
-such term (its three ns1 readings give -0.07 uV a conversion). Both codes had a
-mean of 204.75, with the odd codes a position apart, and the free comparison
-would have read 0.66 LSB.
+conversion, and 32.0 uV below it from the tenth on, which is 0.0857 LSB against
+the 0.08 LSB limit. The row is missed and stands in the pending list. The bench
+also reads C3 held, two clock periods after ns1, where the loop block deck
+reads it for p and the retention (c3_held_error_lsb). The two readings split
+the error in two parts:
+
+- Between the held reading and the decisions C3 moves by -19.7 uV (-19.0 uV in
+  the first conversion), the same for either code and every state at this
+  input, and returns by the next held reading. This is coupling into C3 during
+  the decision phase, which the loop block deck, with a zero input and its
+  comparator clock held low, does not see. Through g it is 0.053 LSB at the
+  comparator, an offset of the integrator input.
+- The held charge falls behind the model by about 3 uV a conversion and reaches
+  -12.2 uV, 0.033 LSB.
+
+The residues before ns0 were 16 uV above the model's. Both codes had a mean of
+204.75, with the odd codes a position apart, and the free comparison would have
+read 0.66 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -384,13 +395,20 @@ would have read 0.66 LSB.
      - 4
      - 5
      - 6
-   * - C3, uV
+   * - C3 at the decisions, uV
      - -13.6
      - 231.0
      - 140.9
      - 73.2
      - 22.4
      - 257.5
+   * - C3 held, uV
+     - 5.4
+     - 250.8
+     - 160.6
+     - 92.9
+     - 42.0
+     - 277.4
    * - model, uV
      - 0.0
      - 249.8
@@ -405,13 +423,20 @@ would have read 0.66 LSB.
      - 10
      - 11
      - 12
-   * - C3, uV
+   * - C3 at the decisions, uV
      - 160.8
      - 88.1
      - 33.6
      - 265.9
      - 167.1
      - 92.8
+   * - C3 held, uV
+     - 180.6
+     - 107.8
+     - 53.2
+     - 285.8
+     - 186.9
+     - 112.6
    * - model, uV
      - 190.3
      - 118.2
@@ -538,7 +563,8 @@ Runs
 - Run K: `signoff sim signoff/nsadc.toml conv_dc --corner tt_1p20V_27C
   --samples 0` on commit b7a8a1e; the C3 comparison above. It took 1563 s
   of wall time and 123.0 s of CPU a conversion, and gave error_lsb 0.05 and
-  model_error_lsb 0.000 (204.75 against 204.75).
+  model_error_lsb 0.000 (204.75 against 204.75). The held C3 readings were
+  taken from its conv.txt by the bench's code of the following commit.
 - The model records (linearity, level, recovery, offset and the plots) were
   made with `make spectrum`, `make linearity`, `make levels`, `make recovery`
   and `make offset` from the parameters that the model bench of run I wrote.

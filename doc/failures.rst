@@ -264,16 +264,17 @@ core ran at the same time. The layout build now holds a lock on one file in
 /tmp while KLayout runs, so the builds run one after the other. The two earlier
 CI runs passed because their builds did not overlap.
 
-C3 gathers an offset that the model lacks
------------------------------------------
+C3 moves during the decisions, which the model lacks
+----------------------------------------------------
 
-In run K (conv_dc at tt) C3's difference fell behind the model's integrator
-state by about 8 uV a conversion, on the same input and codes, and settled
-32 uV below it. Through g that is 0.0857 LSB against the 0.08 LSB of
-c3_agreement. The share at ns0 put the top plates 13 uV below b times the
-residue before it, and the residues themselves were 16 uV above the model's.
-The loop block deck, whose comparator clock is held low and whose code comes
-from ideal sources, shows no such term. The cause inside the conversion (the
-comparator's activity, the logic-driven DAC drivers, or the supply through
-1 ohm) is not yet found, so the model has no fix and c3_agreement stands in
-the pending list.
+In run K (conv_dc at tt) C3's difference at the decisions settled 32 uV below
+the model's integrator state on the same input and codes, 0.0857 LSB through g
+against the 0.08 LSB of c3_agreement. Read held, two clock periods after ns1
+as the loop block deck reads it, C3 was within 12.2 uV (0.033 LSB) of the
+model. The rest is a shift of -19.7 uV during every decision phase, the same in
+each conversion and undone before the next held reading. The loop block deck
+holds the comparator clock low and drives the code from ideal sources, so it
+cannot see the shift. Its cause (kickback through the integrator pair, the
+top plates' common mode after sampling, or the logic-driven DAC drivers) is
+not yet found. The model has no fix, and c3_agreement stands in the pending
+list.
