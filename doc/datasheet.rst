@@ -373,10 +373,11 @@ the error in two parts:
 
 - Between the held reading and the decisions C3 moves by -19.7 uV (-19.0 uV in
   the first conversion), the same for either code and every state at this
-  input, and returns by the next held reading. This is coupling into C3 during
-  the decision phase, which the loop block deck, with a zero input and its
-  comparator clock held low, does not see. Through g it is 0.053 LSB at the
-  comparator, an offset of the integrator input.
+  input, and returns by the next held reading. It comes as a step when the
+  top-plate switches open in cycle 3 and stays while the top plates sit at
+  their decision common mode (0.607 V against vref when held), which the loop
+  block deck does not reach. Through g it is 0.053 LSB at the comparator, an
+  offset of the integrator input.
 - The held charge falls behind the model by about 3 uV a conversion and reaches
   -12.2 uV, 0.033 LSB.
 

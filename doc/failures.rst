@@ -272,9 +272,11 @@ the model's integrator state on the same input and codes, 0.0857 LSB through g
 against the 0.08 LSB of c3_agreement. Read held, two clock periods after ns1
 as the loop block deck reads it, C3 was within 12.2 uV (0.033 LSB) of the
 model. The rest is a shift of -19.7 uV during every decision phase, the same in
-each conversion and undone before the next held reading. The loop block deck
-holds the comparator clock low and drives the code from ideal sources, so it
-cannot see the shift. Its cause (kickback through the integrator pair, the
-top plates' common mode after sampling, or the logic-driven DAC drivers) is
-not yet found. The model has no fix, and c3_agreement stands in the pending
-list.
+each conversion and undone before the next held reading. It comes as a step of
+-22 uV when the top-plate switches open in cycle 3, together with the top
+plates' own step of -3.65 mV differential and -42 mV common mode, and it stays
+while their common mode settles from vref to 0.607 V for the decisions. The
+loop block deck reads C3 only while the top plates are held at vref, so it
+cannot see the shift. Whether the step couples through the comparator's two
+pairs or through the drawn core's wiring is not yet found. The model has no
+fix, and c3_agreement stands in the pending list.
