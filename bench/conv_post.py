@@ -19,10 +19,12 @@ CONVERSIONS = 12
 AVERAGED = 8
 BITS = 10
 G_WEIGHT = 4.0
+CONVERSION_PERIOD = 500e-9
+HELD_AFTER_NS1 = 62.5e-9      # two clock periods, as the loop block deck
 
 REQUIRED = ["time", "level_vinp", "level_vinn", "level_vref", "level_vdd", "valid",
             "ns1", "c3p", "c3n", "i_vdd", "i_vref", "vgd_samp", "xadc.topp",
-            "xadc.topn", "xadc.clkc"] + [f"code{k}" for k in range(BITS)]
+            "xadc.topn", "xadc.clkc", "xadc.ns0"] + [f"code{k}" for k in range(BITS)]
 
 
 POWER_COLUMNS = list(logic_power.INPUTS.values())
@@ -124,6 +126,36 @@ def msb_window_change(table, threshold):
             continue
         changes.append(sample(time, diff, fall[0] - 1e-9) - sample(time, diff, rise[0] + 1e-9))
     return np.array(changes)
+
+
+def pulse_in_conversion(rises, edge, name):
+    """The one rising edge of a phase inside the conversion that ends at a valid edge."""
+    inside = rises[(rises < edge) & (rises > edge - CONVERSION_PERIOD)]
+    if len(inside) != 1:
+        raise PostError(f"{len(inside)} {name} pulses in the conversion that ends at "
+                        f"{edge * 1e9:.1f} ns, expected one")
+    return inside[0]
+
+
+def c3_states(table, valid_edges, threshold):
+    """C3's difference intn - intp at the decisions and held, for each conversion.
+
+    Both use the comparator's sign, as the model's integrator state x. The first is read
+    1 ns before ns0, after the last decision, where the comparator has just used it. The
+    second is read two clock periods after ns1 rises, where the loop block deck reads C3:
+    the top plates are held at zero difference then, and C3 holds its charge without the
+    decision phase's coupling.
+    """
+    time = table["time"]
+    difference = table["c3n"] - table["c3p"]
+    ns0 = rising_edges(time, table["xadc.ns0"], threshold)
+    ns1 = rising_edges(time, table["ns1"], threshold)
+    decisions, held = [], []
+    for edge in valid_edges:
+        decisions.append(sample(time, difference, pulse_in_conversion(ns0, edge, "ns0") - 1e-9))
+        held.append(sample(time, difference,
+                           pulse_in_conversion(ns1, edge, "ns1") + HELD_AFTER_NS1))
+    return np.array(decisions), np.array(held)
 
 
 def logic_threshold(table):
