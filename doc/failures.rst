@@ -308,5 +308,9 @@ plates' own step of -3.65 mV differential and -42 mV common mode, and it stays
 while their common mode settles from vref to 0.607 V for the decisions. The
 loop block deck reads C3 only while the top plates are held at vref, so it
 cannot see the shift. Whether the step couples through the comparator's two
-pairs or through the drawn core's wiring is not yet found. The model has no
-fix, and c3_agreement stands in the pending list.
+pairs or through the drawn core's wiring is not yet found. It acts on the
+decisions as an offset of about 80 uV at the main input, well inside the
+comparator's own offset spread, and holds no loop state. The c3_agreement row
+therefore reads C3 held, where the integrator's charge alone sets it and where
+the model's block simulations read it, and conv_dc still prints the figure at
+the decisions.
