@@ -54,7 +54,7 @@ save xcore.xcmp.xp xcore.xcmp.xn vdd_src
 * SEARCHES
 * Each case gives the input swept (0 main, 1 integrator), the pairs switched on, the level
 * of the other input, the time at which the latch is read and the decision held before.
-* The trip is sought within +-160 mV in 11 halvings, to about 80 uV, and both ends are
+* The trip is sought within +-160 mV in 13 halvings, to about 20 uV, and both ends are
 * tried first so that an offset outside the range prints no figure.
 set cases = ( 0 1 1 0 15n 0 0 1 1 0 15n 1 )
 let ncases = $#cases / 6
@@ -87,7 +87,7 @@ repeat $&ncases
   let ends = 0
   let fail = 0
   let step = 0
-  repeat 13
+  repeat 15
     let x = (lo + hi)/2
     if step = 0
       let x = lo
