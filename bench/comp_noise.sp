@@ -1,10 +1,15 @@
-comp_noise: comparator noise referred to the main input and the weight g of the integrator input, core at the mid-integration bias
+comp_noise: comparator noise referred to the main input, preamplifier and latch, and the weight g of the integrator input
 
 * A transient of one decision gives the integration time T_int (clkc edge to the first latch
 * node reaching 10 % of vdd) and the preamp outputs at T_int/2. The outputs are then held at
 * those levels through 1 H, the clock is held high and .noise gives the density referred to
 * the main input. The estimate is that density times the noise bandwidth 1/(2 T_int), because
 * ngspice has no periodic noise analysis.
+*
+* A second transient with the main input reversed gives the preamplifier's gain to the trip,
+* both read at the first one's trip. The latch, held balanced at the trip, then gets a .noise
+* sweep of its own, written to latch_noise.txt. The post (bench/comp_noise_post.py) integrates
+* it, refers it to the main input through that gain and adds the preamplifier's estimate.
 
 .param cm={0.76*vref}
 .param vmain=0.5m
@@ -54,10 +59,25 @@ rhn hn xcore.xcmp.dn 1e12
 vhe holde 0 {vdd}
 rhe holde xcore.xcmp.en 1e12
 
+* LATCH HOLDS
+* Open during the transients. For the latch's .noise, sources hold dp and dn, which shorts
+* the preamplifier's noise, and vlat drives the latch's input. xp and xn are held through 1 H.
+vlat latp 0 dc {vdd} ac 0
+rlat latp xcore.xcmp.dp 1e12
+vlatn latn 0 {vdd}
+rlatn latn xcore.xcmp.dn 1e12
+vhxp holdxp 0 0
+lhxp holdxp hxp 1
+rhxp hxp xcore.xcmp.xp 1e12
+vhxn holdxn 0 0
+lhxn holdxn hxn 1
+rhxn hxn xcore.xcmp.xn 1e12
+
 .tran 5p 25n
 
 .control
-save clkc xcore.xcmp.dp xcore.xcmp.dn xcore.xcmp.xp xcore.xcmp.xn vdd_src
+option sparse
+save clkc topn topp xcore.xcmp.dp xcore.xcmp.dn xcore.xcmp.xp xcore.xcmp.xn vdd_src
 run
 
 meas tran vsup find v(vdd_src) at=1n
@@ -90,7 +110,54 @@ if (tc > 0) & (tl > tc)
   set vp = "$&vp"
   set vn = "$&vn"
 
-  alter vclkc dc = $&vsup
+  * TRIP
+  * Both transients are read at the first one's trip, with the main input of either sign.
+  let vdiff = v(topn) - v(topp)
+  meas tran vinpos find vdiff at=1n
+  meas tran dppos find v(xcore.xcmp.dp) at=$&tl
+  meas tran dnpos find v(xcore.xcmp.dn) at=$&tl
+  meas tran xppos find v(xcore.xcmp.xp) at=$&tl
+  meas tran xnpos find v(xcore.xcmp.xn) at=$&tl
+  let swing = vinpos/2
+  let swingneg = -swing
+  set swing = "$&swing"
+  set swingneg = "$&swingneg"
+  set tread = "$&tl"
+  set supply = "$&vsup"
+  set vinpos = "$&vinpos"
+  set dppos = "$&dppos"
+  set dnpos = "$&dnpos"
+  set xppos = "$&xppos"
+  set xnpos = "$&xnpos"
+  alter vsig dc = $swingneg
+  alter vsign dc = $swing
+  tran 5p 25n
+  let vdiff = v(topn) - v(topp)
+  meas tran vinneg find vdiff at=1n
+  meas tran dpneg find v(xcore.xcmp.dp) at=$tread
+  meas tran dnneg find v(xcore.xcmp.dn) at=$tread
+  meas tran xpneg find v(xcore.xcmp.xp) at=$tread
+  meas tran xnneg find v(xcore.xcmp.xn) at=$tread
+  let vin_pos_mv = $vinpos*1e3
+  let vin_neg_mv = vinneg*1e3
+  let dd_pos_mv = ($dnpos - $dppos)*1e3
+  let dd_neg_mv = (dnneg - dpneg)*1e3
+  echo "vin_pos_mv = $&vin_pos_mv"
+  echo "vin_neg_mv = $&vin_neg_mv"
+  echo "dd_pos_mv = $&dd_pos_mv"
+  echo "dd_neg_mv = $&dd_neg_mv"
+  let dx_pos_mv = ($xppos - $xnpos)*1e3
+  let dx_neg_mv = (xpneg - xnneg)*1e3
+  echo "dx_pos_mv = $&dx_pos_mv"
+  echo "dx_neg_mv = $&dx_neg_mv"
+  let dbal = ($dppos + $dnpos + dpneg + dnneg)/4
+  let xbal = ($xppos + $xnpos + xpneg + xnneg)/4
+  set dbal = "$&dbal"
+  set xbal = "$&xbal"
+  alter vsig dc = $swing
+  alter vsign dc = $swingneg
+
+  alter vclkc dc = $supply
   alter vhp dc = $vp
   alter vhn dc = $vn
   alter rhp = 1m
@@ -130,6 +197,34 @@ if (tc > 0) & (tl > tc)
     let vn_uv = density*sqrt($fnb)*1e6
     echo "density_nv = $&density_nv"
     echo "vn_uv = $&vn_uv"
+
+    * LATCH NOISE
+    * The latch is balanced at the trip, dp and dn at their common level and xp and xn at
+    * theirs, both taken from the two transients.
+    alter rhp = 1e12
+    alter rhn = 1e12
+    alter vlat dc = $dbal
+    alter vlatn dc = $dbal
+    alter rlat = 1m
+    alter rlatn = 1m
+    alter vhxp dc = $xbal
+    alter vhxn dc = $xbal
+    alter rhxp = 1m
+    alter rhxn = 1m
+    op
+    let held = abs(v(xcore.xcmp.dp) - $dbal) + abs(v(xcore.xcmp.dn) - $dbal)
+    let held = held + abs(v(xcore.xcmp.xp) - $xbal) + abs(v(xcore.xcmp.xn) - $xbal)
+    if held < 1m
+      alter vsig acmag = 0
+      alter vlat acmag = 1
+      noise v(xcore.xcmp.xp,xcore.xcmp.xn) vlat dec 20 1meg 100g
+      setplot previous
+      set wr_vecnames
+      set wr_singlescale
+      wrdata latch_noise.txt onoise_spectrum inoise_spectrum
+    else
+      echo "vn_total_uv not measured: the holds did not reach the latch"
+    end
   else
     echo "vn_uv not measured: the holds did not reach the preamp outputs"
   end

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.comparator import TRIP_FIGURES, ComparatorError, noise_figures, read_spectrum
 from model.measure import noise_bandwidth_rms
 from model.nsadc import Parameters
 from model.transient import TransientError, run_ngspice
@@ -21,7 +22,7 @@ MIM_PERIMETER_F_PER_UM = 40e-18
 LOOP_FIGURES = ([f"u_walk_{k}" for k in range(BITS + 1)]
                 + ["u_448", "u_ns0", "x_1", "x_2", "x_3", "x_4", "u_512", "u_step",
                    "cm_top", "cm_int", "v_ref"])
-COMPARATOR_FIGURES = ["t_int_ns", "g", "density_nv"]
+COMPARATOR_FIGURES = ["t_int_ns", "g", "density_nv"] + TRIP_FIGURES
 
 
 class BlockError(Exception):
@@ -148,10 +149,15 @@ def measure_parameters(environ=None):
     loop = loop_parameters(read)
 
     levels = {"cmtop": read["cm_top"], "cmint": read["cm_int"]}
+    (folder / "comparator_latch.txt").unlink(missing_ok=True)
     comparator = simulate("comparator_blocks",
                           compose(DECKS / "comparator_blocks.sp", setting, extracted, levels),
                           folder, COMPARATOR_FIGURES)
-    noise = noise_bandwidth_rms(comparator["density_nv"] * 1e-9, comparator["t_int_ns"] * 1e-9)
+    preamplifier = noise_bandwidth_rms(comparator["density_nv"] * 1e-9, comparator["t_int_ns"] * 1e-9)
+    try:
+        noise = noise_figures(comparator, read_spectrum(folder / "comparator_latch.txt"), preamplifier)
+    except ComparatorError as err:
+        raise BlockError(f"comparator_blocks: {err}") from None
 
     c3 = c3_from_netlist(netlist_text)
     c2 = c3 * (1 - loop["p"]) / loop["p"]
@@ -160,10 +166,12 @@ def measure_parameters(environ=None):
                         input_gain=loop["input_gain"], dac_zero=loop["dac_zero"],
                         bit_step=loop["bit_step"], b=loop["b"], p=loop["p"],
                         g=comparator["g"], retention=loop["retention"],
-                        comparator_noise=noise, comparator_offset=0.0,
+                        comparator_noise=noise["vn_total_uv"] * 1e-6, comparator_offset=0.0,
                         c1=c1, c2=c2, c3=c3)
 
     figures = {"extracted_core": float(extracted), "cm_top": read["cm_top"],
                "cm_int": read["cm_int"], "t_int_ns": comparator["t_int_ns"],
-               "density_nv": comparator["density_nv"], "dac_check_uv": loop["dac_check"] * 1e6}
+               "density_nv": comparator["density_nv"], "dac_check_uv": loop["dac_check"] * 1e6,
+               "comparator_preamplifier_uv": preamplifier * 1e6,
+               "comparator_latch_uv": noise["vn_latch_uv"], "comparator_gain_trip": noise["gain_trip"]}
     return params, figures

@@ -21,7 +21,7 @@ xt2a s2 en t2 vss sg13_lv_nmos w=8u l=1.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14
 xt2b t2 clkc vss vss sg13_lv_nmos w=8u l=1.5u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * PREAMP LOAD AND PRECHARGE
-* 0.73 pF a side sets the integration time and the noise (158 uV at tt in comp_noise)
+* 0.73 pF a side sets the integration time and the preamplifier's noise
 xcp dp vss cap_cmim w=22u l=22u
 xcn dn vss cap_cmim w=22u l=22u
 * within 1 mV of vdd 5 ns after clkc falls at ss (own transient, no PMOS switch table)
