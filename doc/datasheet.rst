@@ -198,9 +198,167 @@ distance to the limit in the limit's unit.
      - ff_1p32V_85C
      - model, run I
 
-The comparator noise is an estimate. ngspice has no periodic noise analysis,
-so the preamplifier's .noise density at its mid-integration bias is taken over
-the noise bandwidth 1/(2 T_int) of the same transient.
+Comparator
+----------
+
+The comparator's noise and offset are held by the comparator_noise row above
+and by three rows of the project's own: comparator_noise_total,
+comparator_systematic_offset and comparator_offset. The figures below are from
+run K.
+
+Noise
+~~~~~
+
+The comparator noise is an estimate, because ngspice has no periodic noise
+analysis. The preamplifier's .noise density at its mid-integration bias is
+taken over the noise bandwidth 1/(2 T_int) of the same transient
+(comparator_noise). The bench then runs the transient again with the main
+input reversed, and reads dn - dp in both at the latch's trip (the first latch
+node at 10 % of vdd), which gives the preamplifier's gain to the trip. The
+latch is held balanced at the trip, with dp and dn at their common level by
+sources and xp and xn at theirs through 1 H, and gets a .noise sweep from
+1 MHz to 100 GHz. Its output noise is integrated over the sweep and referred
+back at its passband gain, so it counts over its own noise bandwidth. Divided
+by the preamplifier's gain it is added to the preamplifier's as an rms sum
+(comparator_noise_total, at most 250 uV). The model takes this total.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt_1p20V_27C
+     - ss_1p08V_m20C
+     - ff_1p32V_85C
+   * - T_int
+     - 4.23 ns
+     - 6.33 ns
+     - 2.97 ns
+   * - preamplifier (comparator_noise)
+     - 149.0 uV
+     - 111.5 uV
+     - 202.6 uV
+   * - gain to the trip, dn - dp against the main input
+     - 1.93
+     - 2.45
+     - 1.41
+   * - latch noise at its own input
+     - 153.6 uV
+     - 158.2 uV
+     - 156.3 uV
+   * - latch noise bandwidth
+     - 82 MHz
+     - 100 MHz
+     - 72 MHz
+   * - latch noise at the main input
+     - 79.7 uV
+     - 64.6 uV
+     - 110.6 uV
+   * - total (comparator_noise_total)
+     - 169.0 uV
+     - 128.9 uV
+     - 230.8 uV
+
+The latch's gain falls from about 20 at 1 MHz to 1 near 1 GHz. The sweep
+starts at 1 MHz, so the latch's flicker noise above it is counted, although
+much of it moves slower than a conversion.
+
+Note that at the trip the latch has built only 3.9, 5.1 and 3.1 (tt, ss, ff)
+of its held gain of 15 to 23 on xp - xn (the dx and dd figures of the same
+runs), so it is still integrating. Taken as an integrator of that gain, its
+noise bandwidth would be pi f_u / A, with f_u its unity-gain frequency and A
+the gain built, or 0.58 to 1.05 GHz, and the totals would be 245, 168 and
+384 uV. Both gains keep growing after the 10 % point until the latch
+regenerates, so the truth lies between the two readings. A transient noise run
+with seeded sources is needed to settle it, and until then the margin at ff
+is uncertain.
+
+Offset
+~~~~~~
+
+comp_offset finds the trip of the main input by bisection to about 20 uV,
+with the integrator inputs at C3's level and zero difference. Without
+mismatch the trip is +0.059 mV at tt, +0.039 mV at ss and +0.078 mV at ff
+(comparator_systematic_offset). The DC accuracy budget of conversion_dc
+(0.5 LSB) already allows 0.455 LSB to the loop's window, the gain and the two
+droops, so the comparator's systematic offset may take the remaining
+0.045 LSB of code. The loop passes it to the code with its DC gain
+(1 - p)/(1 - q), at most 0.253, and the top plates see at least 0.953 of the
+input, so the row holds the trip to +-0.25 mV (0.26 mV would use the whole
+remainder).
+
+The mismatch row takes the kit's MOS mismatch parameters. The kit's ngspice
+model library for the low-voltage MOS gives, in its mismatch section, a
+threshold shift of 3.9 mV um (NMOS) and 2.2 mV um (PMOS) over the square root
+of each device's gate area, a current factor of 0.5 % um and 0.33 % um over
+the same root, and 4 nm of width and 2 nm of length for each device, all as
+one sigma. The SG13G2 Process Specification defines the matching coefficient
+in the same form, s(dVT) = k / sqrt(area), for a pair (Attachment A,
+measurement condition A.am), but lists no value for the MOS devices. A pair
+therefore differs by sqrt(2) times the device's sigma. The main pair counts
+in full, the integrator pair with its weight g = 4, and the latch's devices
+through the preamplifier's gain to the trip (1.93 at tt). The latch's
+cross-coupled pairs are referred to the latch's input through the gain of 3.9
+that the latch has built on xp - xn at the trip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 18 18 16
+
+   * - devices
+     - W x L a device
+     - sigma of the pair
+     - weight
+     - at the main input
+   * - main pair
+     - 36 x 0.5 um
+     - 1.30 mV
+     - 1
+     - 1.30 mV
+   * - integrator pair
+     - 144 x 0.5 um
+     - 0.65 mV
+     - 4 (g)
+     - 2.60 mV
+   * - current factor of both pairs, gm/ID 22
+     - 
+     - 
+     - 
+     - 0.24 mV
+   * - latch input PMOS
+     - 4 x 0.13 um
+     - 4.31 mV
+     - 1/1.93
+     - 2.24 mV
+   * - latch cross-coupled PMOS
+     - 2 x 0.13 um
+     - 6.10 mV
+     - 1/(1.93 x 3.94)
+     - 0.80 mV
+   * - latch cross-coupled NMOS
+     - 2 x 0.13 um
+     - 10.82 mV
+     - 1/(1.93 x 3.94)
+     - 1.42 mV
+   * - total, rms
+     - 
+     - 
+     - 
+     - 4.02 mV
+
+For the main pair, for example, 3.9 mV um / sqrt(36 um x 0.5 um) = 0.92 mV a
+device and 1.30 mV for the pair. The current factor of the latch's devices is
+left out, because they decide near their threshold, where it counts little.
+Over 30 samples at tt the offset has a mean of +0.375 mV and a sigma of
+3.88 mV (-8.09 mV to +8.42 mV), 4 % below the estimate. comparator_offset
+holds every sample to five sigma of the estimate, +-20.1 mV.
+
+The code range needs much less. A -1 dBFS tone leaves 55.7 LSB of code range
+on each side, and 4 LSB of it go to the shaped quantization error and noise
+peaks. The loop passes the comparator's offset to the code with its DC gain
+(1 - p)/(1 - q), at most 0.5 while the pole stays inside the loop_stability
+limit, so the offset could reach 103 LSB (161 mV) before the code range runs
+out.
 
 Model figures at each corner
 ----------------------------
@@ -218,6 +376,11 @@ of 1 %/sqrt(area in um^2)). For kT/C the model takes C3 from the core's
 cap_cmim devices and wiring on intp at the nominal capacitance density, and C2
 and C1 from the measured p and b. The model bench takes no comparator offset,
 which does not move the SNDR; the offset is given below.
+
+The model now takes the comparator's total noise, preamplifier and latch
+(comparator_noise_total), where the table below gives the preamplifier's alone
+from run I. At tt the model bench of run K takes 169.4 uV and gives 73.95 dB
+lowest and 76.87 dB mean at OSR 8, against 73.96 dB and 76.90 dB in run I.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +422,7 @@ which does not move the SNDR; the offset is given below.
      - 0.7517, 0.0165
      - 0.7516, 0.0172
      - 0.7519, 0.0162
-   * - comparator noise
+   * - comparator noise, preamplifier alone
      - 149.4 uV
      - 111.8 uV
      - 203.2 uV
@@ -338,8 +501,8 @@ Offset
 The offset is untrimmed. The model converts a zero input 200 times (12
 conversions from reset, mean of the last 8) with the comparator's input-referred
 offset drawn from the spread of the comparator_offset row (sigma 3.88 mV, both
-pairs and the latch, 30 samples at tt on the extracted core, run C; run I gave
-the same 3.88 mV), and with
+pairs and the latch, 30 samples at tt on the extracted core, run C; runs I and
+K gave the same 3.88 mV), and with
 the DAC's capacitor mismatch (`make offset`, tt parameters of run I). The loop
 passes the comparator's offset to the code with its DC gain (1 - p)/(1 - q),
 about 0.25.
@@ -428,6 +591,11 @@ Runs
   exactly, and the same model parameters.
 - Run C: `.ci/run` in a clean clone of commit d964a7f; the comparator offset
   spread used for the offset above.
+- Run K: `signoff sim signoff/nsadc.toml BENCH --corner C --samples 0` for
+  comp_noise and comp_offset at each corner and for model at tt_1p20V_27C, and
+  comp_offset with `--samples 30` at tt, on commit df752fd (comp_offset at tt
+  on 0f6dda6, whose comp_offset bench and core are the same); the comparator's
+  figures above.
 - The model records (linearity, level, recovery, offset and the plots) were
   made with `make spectrum`, `make linearity`, `make levels`, `make recovery`
   and `make offset` from the parameters that the model bench of run I wrote.
