@@ -11,7 +11,8 @@ comp_noise: comparator noise referred to the main input, preamplifier and latch,
 * sweep of its own, written to latch_noise.txt. The post (bench/comp_noise_post.py) integrates
 * it, refers it to the main input through that gain and adds the preamplifier's estimate.
 
-.param cm={0.76*vref}
+.param cmtop={0.76*vref}
+.param cmint={0.76*vref}
 .param vmain=0.5m
 
 * SUPPLY AND REFERENCE
@@ -23,16 +24,18 @@ rvref vref_src vref 10
 
 * INPUTS
 * Both pairs sit at the top plates' conversion level, which is also C3's preset level. The
-* core takes topn and intn as the positive inputs of its two pairs, so the AC drives are on
-* those ports and g reads -4 when the integrator inputs are wired the wrong way round.
-vcm cm_src 0 {cm}
+* model's block simulation sets the two levels that its own loop transient gives. The core
+* takes topn and intn as the positive inputs of its two pairs, so the AC drives are on those
+* ports and g reads -4 when the integrator inputs are wired the wrong way round.
+vcm cm_src 0 {cmtop}
 vsig topn sigp dc {vmain/2} ac 1
 rsigp sigp cm_src 10
 vsign topp sign dc {-vmain/2}
 rsign sign cm_src 10
 vint intn intn_src dc 0 ac 0
-rintn intn_src cm_src 10
-rintp intp cm_src 10
+vcmi cmi_src 0 {cmint}
+rintn intn_src cmi_src 10
+rintp intp cmi_src 10
 
 * CLOCK
 vclkc clkc_src 0 dc 0 pulse(0 {vdd} 5n 0.5n 0.5n 15.125n 31.25n)

@@ -7,10 +7,11 @@ import numpy as np
 from model.comparator import TRIP_FIGURES, ComparatorError, noise_figures, read_spectrum
 from model.measure import noise_bandwidth_rms
 from model.nsadc import Parameters
-from model.transient import TransientError, run_ngspice
+from model.transient import TransientError, run_ngspice, set_param
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
+COMPARATOR_DECK = ROOT / "bench" / "comp_noise.sp"   # the comparator bench, at the loop's levels
 
 BITS = 10
 VSTEP = 0.25                 # differential input of conversion 4 in loop_blocks, V
@@ -87,9 +88,12 @@ def compose(template, setting, extracted, params=None):
     title, body = lines[0], "\n".join(lines[1:])
     if extracted:
         body = body.replace("xcore.xcmp.", "xcore.xcmp_")
-    defined = "".join(f".param {name}={value:.9g}\n" for name, value in (params or {}).items())
-    return (f"{title}\n.include {setting['header']}\n.include {setting['netlist']}\n"
-            f"{defined}{body}\n")
+    try:
+        for name, value in (params or {}).items():
+            body = set_param(body, name, f"{value:.9g}")
+    except TransientError as err:
+        raise BlockError(f"{template.name}: {err}") from None
+    return f"{title}\n.include {setting['header']}\n.include {setting['netlist']}\n{body}\n"
 
 
 def simulate(name, text, folder, wanted):
@@ -149,13 +153,13 @@ def measure_parameters(environ=None):
     loop = loop_parameters(read)
 
     levels = {"cmtop": read["cm_top"], "cmint": read["cm_int"]}
-    (folder / "comparator_latch.txt").unlink(missing_ok=True)
+    (folder / "latch_noise.txt").unlink(missing_ok=True)
     comparator = simulate("comparator_blocks",
-                          compose(DECKS / "comparator_blocks.sp", setting, extracted, levels),
+                          compose(COMPARATOR_DECK, setting, extracted, levels),
                           folder, COMPARATOR_FIGURES)
     preamplifier = noise_bandwidth_rms(comparator["density_nv"] * 1e-9, comparator["t_int_ns"] * 1e-9)
     try:
-        noise = noise_figures(comparator, read_spectrum(folder / "comparator_latch.txt"), preamplifier)
+        noise = noise_figures(comparator, read_spectrum(folder / "latch_noise.txt"), preamplifier)
     except ComparatorError as err:
         raise BlockError(f"comparator_blocks: {err}") from None
 
