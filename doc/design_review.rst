@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn. The reviewers worked concret
 cases through the architecture (headroom, range, stability and start-up at the
 worst corner, the logic's sequence, the CPU time of the longest run) and reported
 only faults they could show. Each finding below has a fix in the design or a
-stated reason for none, and names the bench, row or test that covers it. Every
-part is now built, and signoff/pending is empty.
+stated reason for none, and names the bench, row or test that covers it. The
+findings that are still open stand in signoff/pending, which CI prints.
 
 Findings of the first review
 ----------------------------
@@ -280,3 +280,128 @@ Two of its results differ from the plan's budgets.
      - A clock tree of sg13g2_buf_1 without balancing loads, area mapping and
        the gated code register take the logic to 76.7 uW.
      - power row at four levels.
+
+Review of the specification as built
+------------------------------------
+
+With every row met, the built converter was read again three ways: the
+circuits, the model with its measurements, and the macro as an integrator would
+use it. The findings are about checks that could not fail, and about what an
+integrator needs from the datasheet. V5, V9 and V10 belong to the drawing of the
+DAC arrays, bootstraps and boosters, and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - V1
+     - The SNDR measurement gave a figure for the model bench's record cut by
+       one sample (30.55 dB), fell back to a Blackman-Harris window for shorter
+       cuts (77.4 to 77.9 dB) and read 34.8 dB for a tone 0.01 bin off.
+     - The measurement is told the record's length and the tone's bin, takes a
+       coherent rectangular record only, and raises on any other length or an
+       off-grid tone. It also raises on a record with more than a quarter of
+       its codes at the rails, naming the unstable loop.
+     - tests/test_measure.py: the bench's record less one sample, the tone
+       0.01 bin off, a first-order shaped record at OSR 8 and 16 and a tone
+       in white noise, each within 0.1 dB or raising.
+     - closed
+   * - V2
+     - The noise-transfer zero and pole were fitted to the model's internal
+       error, so they returned p and q from any record.
+     - Zero and pole come from codes and input alone: the Welch spectrum of
+       the code less the ideal code, fitted with a level times
+       abs(1 - p/z)^2 / abs(1 - q/z)^2. A white floor cannot be fitted beside
+       them, because with the pole near 0 the shape is a constant less a
+       cosine, two numbers for three unknowns. The fit therefore takes the
+       model's noiseless record of 65,536 conversions, with a known uniform
+       input of +-4 LSB on the tone that keeps the quantization error white.
+     - tests/test_measure.py: nominal within 0.02 of p and q, g = -4 raises
+       as an unstable loop, g = 1 gives a pole within 0.03 of 0.5625, a short
+       record raises. The model bench prints the fitted zero and pole beside
+       p and the pole from b, p and g at every corner. Two cases stay as
+       listed misses: with the model's noise on the zero reads 0.69, and with
+       the DAC mismatch of draw 3 the pole reads 0.085.
+     - closed, with two listed misses
+   * - V3
+     - The agreement saw only the 8-code mean at -0.6 of full scale, which is
+       204.750 for g = 4, g = 1, b = 0.5 and a retention of 0.9.
+     - conv_dc runs the block simulations, the transient and the model in one
+       command bench. The c3_agreement row compares C3's difference held after
+       ns1 with the model's integrator state on the same input and codes,
+       through g, against the rms kT/C that the state carries (0.08 LSB).
+     - c3_agreement at every corner. From the model, b = 0.5 reads 0.252 LSB
+       and a retention of 0.9 reads 0.127 LSB. g = 1 reads 0 because g does
+       not enter the states of a given code sequence. g is held by
+       comparator_weight through the core's ports and by loop_stability, and
+       the tone record shows the shaping on transistors.
+     - closed for b and retention; g by other rows
+   * - V4
+     - No transistor record with a tone existed.
+     - `make tone`: a coherent -1 dBFS tone of 256 conversions through the
+       whole converter at tt, in 8 segments from reset with 3 warm-up
+       conversions each, beside the model on the same sampled input.
+     - The tone record in the datasheet, outside CI.
+     - closed
+   * - V5
+     - device_stress reads 1.762 V at ss, 1.32 V, -20 C and 1.685 V at tt,
+       1.32 V, -20 C (vin 1.0 V) against 1.65 V.
+     - The bootstrap's release is to be mended with the drawn blocks, and the
+       row then runs over the supply range at every corner.
+     - device_stress with vdd at 1.08 and 1.32 V, still to come.
+     - open (pending device_stress_supply_range)
+   * - V6
+     - The comparator_offset bound of +-160 mV was 41 times the measured
+       sigma, and the systematic offset had no row.
+     - comparator_offset is bounded at five times the 4.02 mV sigma that the
+       kit's MOS mismatch parameters give for the drawn devices (+-20.1 mV).
+       comparator_systematic_offset holds the offset without mismatch to
+       0.25 mV, the share that the DC budget leaves. The headroom argument
+       moved to the datasheet.
+     - Both rows in CI. A latch ten times worse (53 mV, one sample of three)
+       fails the first, a 20 mV source at a main-pair gate fails the second.
+     - closed
+   * - V7
+     - comparator_noise held the latch settled, so only the preamplifier
+       counted, with a gain to the latch's trip of only about 2.
+     - The latch gets .noise balanced at its trip, over its own band, referred
+       back through the preamplifier's gain to the trip from the same run's
+       transients. comparator_noise_total holds the rms sum to 250 uV, and the
+       model takes it.
+     - comparator_noise_total in CI. A seeded transient check of the schematic
+       at tt read the latch's share 1.5 times higher than this method, so the
+       total at ff may reach 240 to 290 uV.
+     - open for a transient noise bench (pending latch_noise_transient)
+   * - V8
+     - The model's DAC mismatch gave a mid-scale step sigma of 0.113 LSB
+       against 0.144 LSB in the transistors' 30 samples.
+     - The kit's strips follow 1 %/sqrt(area) (300 draws of the DAC's own
+       strips: each strip's sigma within 0.92 to 1.10 of the law, no
+       correlation, a mid-step sigma of 0.118 LSB). With the capacitors' mismatch
+       switched off the switches and drivers move the step by less than
+       1e-4 LSB. The capacitor draws of the transistor run's own 30 seeds
+       alone give a mean of 1.0112 and a sigma of 0.1436 LSB, exactly the run's
+       figures. The spread is those 30 draws. The law gives a 30-sample sigma
+       this large with a chance of about 2 %, and the model stays as it is.
+     - The model bench prints its mid-step mean and sigma over 1000 draws
+       (0.1136 LSB at tt); tests/test_model.py holds the law. The run's 99 %
+       interval for sigma is 0.107 to 0.214 LSB.
+     - closed
+   * - V9
+     - vref comes through an ideal 10 ohm, and the datasheet states no
+       allowed vref or input source.
+     - To be stated and simulated with the drawn DAC and its decoupling.
+     - conversion_levels at +-0.95 of full scale through the worst source,
+       still to come.
+     - open (pending vref_source)
+   * - V10
+     - The offset capacitor is a 0.974 um square, below the kit's 1.14 um
+       MIM.a rule.
+     - To be built from drawable units with the drawn DAC.
+     - drc of the drawn DAC and cdac_offset, still to come.
+     - open (pending offset_capacitor_drawable)
