@@ -245,6 +245,10 @@ output register in cycle 15 and ns1 in the first half of the next cycle 0.
 
 ## Use
 
+On a fresh machine two commands do all the set-up: `make` runs the main job and
+`make test` passes the tests, and each first installs the Python packages of
+requirements.txt.
+
 ```
 make         # builds the logic for co-simulation and runs the whole converter at typical
 make test    # logic and layout, pytest, then signoff run on each configuration in signoff/
@@ -256,6 +260,8 @@ make crossings  # the blocks' short benches at the three crossings (bench/crossi
 make powerup    # conv_dc at ss_1p08V_m20C from 0 V supplies (outside CI)
 make spectrum PARAMS=file  # long model records, outside CI: spectrum, linearity, levels,
                            # recovery and offset, from a parameters.json of the model bench
+make tone    # a -1 dBFS tone of 256 conversions through the whole converter at typical,
+             # beside the model (outside CI, about 9 hours of CPU on 8 cores)
 ```
 
 The tools are those of the machine image: ngspice 45 with the IHP SG13G2 kit under
@@ -274,7 +280,7 @@ empty. No package had to be replaced.
 | spice/ | one subcircuit a file, core.sp and nsadc.sp above the leaves |
 | bench/ | ngspice decks and their post scripts |
 | rtl/, tb/ | sar_logic.sv, its co-simulation wrapper, its self-checking testbench and the gate-level testbench of the power post |
-| model/ | the Python model, its SNDR and noise-transfer measurements, the model and agreement benches and their block decks, and the long records |
+| model/ | the Python model, its SNDR and noise-transfer measurements, the model, conv_dc and tone benches with their loop block deck, and the long records |
 | flow/ | ORFS configuration, SDC, flow script and flow bench of the logic |
 | tables/ | gm/ID and delay sweeps (make tables) |
 | layout/ | core.py, the KLayout script that draws the core |
