@@ -314,3 +314,19 @@ comparator's own offset spread, and holds no loop state. The c3_agreement row
 therefore reads C3 held, where the integrator's charge alone sets it and where
 the model's block simulations read it, and conv_dc still prints the figure at
 the decisions.
+
+Tone record shorter of SNDR than a continuous record
+----------------------------------------------------
+
+The tone record runs the converter in eight segments from reset with three
+warm-up conversions each, on the argument that the pole near 0 forgets the
+reset within a conversion. That holds for the integrator's linear state, not
+for the code pattern. A noiseless first-order loop keeps the pattern that its
+start gave it for tens of conversions. Over 40 tone phases the model's
+segmented record still differed from a continuous one in a median of 25 codes
+of 256 with three warm-up conversions, and in 10 with sixteen. The pattern
+restarts at each of the seven joins, and the error is not shaped across them,
+so on the run's input the model gives 76.4 dB at OSR 8 segmented against
+80.2 dB continuous. The record is therefore held against the model segmented
+the same way, and the datasheet gives both figures. No practical warm-up makes
+the segments continuous, so the count stays at three.

@@ -20,9 +20,10 @@ TONE_BIN = 5                 # 39.06 kHz, HD2 and HD3 inside the OSR 8 band
 LEVEL_DBFS = -1.0
 TONE_HZ = TONE_BIN * FS / POINTS
 
-# Each segment starts from reset. The loop's pole is near 0, so the reset state is forgotten
-# within a conversion, and one more gives every kept residue a shaped predecessor; the third
-# is margin (the datasheet, section Tone record).
+# Each segment starts from reset. With the pole near 0 the reset state's linear transient is
+# gone after a conversion, and three give every kept residue a shaped predecessor. The
+# noiseless loop's code pattern keeps its start for tens of conversions, so the record is held
+# against the model segmented the same way (the datasheet, section Tone record).
 WARMUP = 3
 
 # Sampled input from the deck's sine against the source column that ngspice wrote.
