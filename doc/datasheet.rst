@@ -6,9 +6,12 @@ A fully differential 10-bit SAR converts at 2 MS/s from a 32 MHz clock. After
 each conversion the residue on the DAC's top plates is shared onto C2 and then
 onto C3, a passive integrator with no amplifier, and the comparator adds C3's
 voltage through a second input pair four times wider than the main pair. This
-shapes the quantization and comparator noise with a zero at 0.75, so the
-converter reaches 73.7 dB SNDR in a 125 kHz band (OSR 8) at the worst corner
-without an OTA. No trim is used, and every offset below is untrimmed.
+shapes the quantization and comparator noise with a zero at 0.75 without an
+OTA. The model, fed by block simulations of the transistors at each corner,
+gives at least 73.7 dB SNDR in a 125 kHz band (OSR 8) over its mismatch draws.
+A noiseless tone record of the whole converter on transistors at typical gives
+78.4 dB where the model gives 76.4 dB on the same input (Tone record below).
+No trim is used, and every offset below is untrimmed.
 
 Pins
 ----
@@ -610,6 +613,62 @@ read 0.66 LSB.
      - 199.1
      - 124.8
 
+Tone record
+-----------
+
+`make tone` converts a coherent -1 dBFS tone of 256 conversions at 39.06 kHz
+(bin 5) with the whole converter on transistors at tt_1p20V_27C (the core
+extracted, the DAC arrays, bootstraps and boosters from their schematics), with
+no noise and no mismatch. The record runs as 8 segments of 32 conversions at
+once, each from reset with 3 warm-up conversions that are dropped, and with the
+source's phase set so that the kept conversions join into one record. The model
+takes the same run's block-simulation parameters (p 0.7517, b 0.7388, g 4.007),
+the input sampled at each opening of the top-plate switches, and the same
+segments and warm-up, without noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure (256 points, rectangular)
+     - transistors
+     - model
+   * - SNDR at OSR 8
+     - 78.4 dB
+     - 76.4 dB
+   * - SNDR at OSR 16
+     - 83.0 dB
+     - 80.2 dB
+   * - SFDR over the whole band
+     - 70.3 dB
+     - 71.9 dB
+   * - HD2
+     - -88.3 dBc
+     - -90.6 dBc
+   * - HD3
+     - -90.4 dBc
+     - -89.6 dBc
+
+.. image:: tone_spectrum.png
+
+The codes of the two records are equal in 134 of the 256 conversions and
+never more than 1 apart. A straight-line fit of code against input gives a gain
+of 1.00012 and an offset of 511.969 for the transistors, and 0.99999 and
+511.977 for the model. A noiseless 256-point record is one realisation of the
+shaped quantization error, and its SNDR moves by several dB with the loop's
+state. The model's own segmented record reads 72.5 to 76.9 dB at OSR 8 (5 to
+95 % of 300 trials) when each segment's input moves by a random 0.05 LSB, and
+the transistors' 2.0 dB lie inside that spread. Both harmonics stand at the
+record's floor (the model's trials put HD2 and HD3 between -102 and -85 dBc),
+so the sampling network's distortion stays below about -85 dBc here.
+
+Segmenting lowers the SNDR of both records alike. A noiseless first-order
+loop keeps the code pattern that its start gave it for tens of conversions, so
+each segment takes another pattern than a continuous run would, and the error
+is not shaped across the seven joins. The model on the same input gives
+80.2 dB at OSR 8 and 85.4 dB at OSR 16 as one continuous record, against 76.4
+and 80.2 dB segmented.
+
 Linearity, level and recovery
 -----------------------------
 
@@ -725,6 +784,10 @@ Runs
   exactly, and the same model parameters.
 - Run C: `.ci/run` in a clean clone of commit d964a7f; the comparator offset
   spread used for the offset above.
+- Run T: `make tone` on commit 3a16e01 (the tone record above), with its
+  figures from `python3 -m model.tone analyse` with the measurement of commit
+  e24c017. The eight segments took 5,824 to 6,075 s of CPU each, about 170 s a
+  conversion on a machine that ran other simulations beside them.
 - Run K: `signoff sim signoff/nsadc.toml conv_dc --corner tt_1p20V_27C
   --samples 0` on commit b7a8a1e; the C3 comparison above. It took 1563 s
   of wall time and 123.0 s of CPU a conversion, and gave error_lsb 0.05 and
