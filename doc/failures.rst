@@ -330,3 +330,20 @@ so on the run's input the model gives 76.4 dB at OSR 8 segmented against
 80.2 dB continuous. The record is therefore held against the model segmented
 the same way, and the datasheet gives both figures. No practical warm-up makes
 the segments continuous, so the count stays at three.
+
+C3 held behind the model at ff
+------------------------------
+
+In the clean-clone CI run of commit d561911 the held C3 of conv_dc stayed
+within 12 uV of the model at tt and 15 uV at ss, but fell 33.5 uV behind it at
+ff_1p32V_85C, 0.0902 LSB through g against the 0.08 LSB of c3_agreement. The
+difference builds up over the first five conversions, with the integrator's
+own time constant of about 1/(1 - p) conversions, and then stays. The residues
+on the top plates just before ns0 agree with the model's within 17 uV at every
+corner, so the bias enters between ns0 and the held reading, on C2 or through
+ns1. The model takes b and p as ratios from the loop block deck, which leaves
+out any charge that the ns0 and clear switches add, and that charge grows at
+the fast, hot corner. C2's nets lie inside the drawn core and are not saved by
+the conversion deck, so this is not yet shown. The row stands in the pending
+list with both readings tried. The next step is an additive C2 term read by
+the loop block deck with zero residue, and C2's nets labelled and saved.
