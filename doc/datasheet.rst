@@ -91,7 +91,8 @@ The table gives every row of the specification with its figure at its worst
 corner. The source says whether the figure comes from the model (with
 parameters from block simulations at that corner), from the schematic of the
 DAC arrays, bootstraps and boosters with the drawn core extracted, or from the
-logic's own benches. Runs are named at the end of this note. Margin is the
+logic's own benches. Runs are named at the end of this note. Run P gave the
+figure of run I in every row but the model's, which now takes the latch's noise. Margin is the
 distance to the limit in the limit's unit.
 
 .. list-table::
@@ -105,101 +106,101 @@ distance to the limit in the limit's unit.
      - worst corner
      - source
    * - sndr_osr8, -1 dBFS, lowest of 16 mismatch draws
-     - 73.66 dB
+     - 73.55 dB
      - >= 68 dB
-     - 5.66 dB
+     - 5.55 dB
      - ff_1p32V_85C
-     - model, run I
+     - model, run P
    * - conversion_dc, 8-code mean at -0.6 FS
      - 0.050 LSB
      - <= 0.5 LSB
      - 0.45 LSB
      - all three
-     - transistors, core extracted, run I
+     - transistors, core extracted, run P
    * - conversion_levels at -0.95, -0.3, 0.3, 0.95 FS
      - 0.100 LSB
      - <= 0.5 LSB
      - 0.40 LSB
      - tt
-     - transistors, core extracted, run I
+     - transistors, core extracted, run P
    * - comparator_noise (estimate from .noise)
      - 202.6 uV rms
      - <= 250 uV
      - 47.4 uV
      - ff_1p32V_85C
-     - core extracted, run I
+     - core extracted, run P
    * - comparator_decision, 0.5 mV
      - 8.59 ns
      - <= 10 ns
      - 1.41 ns
      - ss_1p08V_m20C
-     - core extracted, run I
+     - core extracted, run P
    * - ntf_zero
      - 0.7516 to 0.7519
      - 0.705 to 0.795
      - 0.043
      - all three
-     - core extracted, run I
+     - core extracted, run P
    * - ntf_zero_mismatch, 30 samples
      - 0.7514 to 0.7518
      - 0.705 to 0.795
      - 0.043
      - tt
-     - core extracted, run I
+     - core extracted, run P
    * - power at -0.95, -0.3, 0.3, 0.95 FS
      - 145.5 uW
      - <= 150 uW
      - 4.5 uW
      - tt, -0.3 FS
-     - transistor transient plus OpenSTA on the routed logic, run I
+     - transistor transient plus OpenSTA on the routed logic, run P
    * - model_agreement, model against transistors at -0.6 FS
      - 0.125 LSB
      - <= 0.5 LSB
      - 0.375 LSB
      - ff_1p32V_85C
-     - model and transistors, run I
+     - model and transistors, both from the conv_dc run, run P
    * - loop_stability, pole
      - 0.0172
      - -0.5 to 0.5
      - 0.483
      - ss_1p08V_m20C
-     - model from measured b, p and g, run I
+     - model from measured b, p and g, run P
    * - logic_bench, logic_reset
      - 0 failures, 0 unknown outputs
      - 0
      - 0
      - RTL
-     - Icarus, run I
+     - Icarus, run P
    * - logic_setup_slack, slow Liberty, 5 % derate, routed
      - 2.19 ns
      - >= 0 ns
      - 2.19 ns
      - slow library
-     - OpenROAD, run I
+     - OpenROAD, run P
    * - logic_hold_slack, fast Liberty, 5 % derate, routed
      - 0.164 ns
      - >= 0 ns
      - 0.164 ns
      - fast library
-     - OpenROAD, run I
+     - OpenROAD, run P
    * - logic_route, detailed-route violations
      - 0
      - 0
      - 0
      - one route
-     - OpenROAD, run I
+     - OpenROAD, run P
    * - sndr_osr8_stretch (printed, gates nothing)
-     - 73.66 dB
+     - 73.55 dB
      - >= 72 dB
-     - 1.66 dB
+     - 1.55 dB
      - ff_1p32V_85C
-     - model, run I
+     - model, run P
    * - sndr_osr16_stretch (printed, gates nothing)
-     - 80.56 dB
+     - 80.46 dB
      - >= 77 dB
-     - 3.56 dB
+     - 3.46 dB
      - ff_1p32V_85C
-     - model, run I
+     - model, run P
 
 Comparator
 ----------
@@ -207,7 +208,7 @@ Comparator
 The comparator's noise and offset are held by the comparator_noise row above
 and by three rows of the project's own: comparator_noise_total,
 comparator_systematic_offset and comparator_offset. The figures below are from
-run L.
+run L, and run P gave each of them again.
 
 Noise
 ~~~~~
@@ -380,10 +381,14 @@ cap_cmim devices and wiring on intp at the nominal capacitance density, and C2
 and C1 from the measured p and b. The model bench takes no comparator offset,
 which does not move the SNDR; the offset is given below.
 
-The model now takes the comparator's total noise, preamplifier and latch
-(comparator_noise_total), where the table below gives the preamplifier's alone
-from run I. At tt the model bench of run L takes 169.4 uV and gives 73.95 dB
-lowest and 76.87 dB mean at OSR 8, against 73.96 dB and 76.90 dB in run I.
+The model takes the comparator's total noise, preamplifier and latch
+(comparator_noise_total). The zero and pole are also fitted to the model's own
+codes and input, with no use of its internal state: the Welch spectrum of the
+code less the ideal code of a noiseless record of 65,536 conversions, whose
+tone carries a known uniform input of +-4 LSB, is fitted with a level times
+abs(1 - p/z)^2 / abs(1 - q/z)^2 (no white floor, which the fit cannot tell
+from a lower zero while the pole is near 0). The mid-scale step's spread comes
+from 1000 further draws of the DAC mismatch. The figures are from run P.
 
 .. list-table::
    :header-rows: 1
@@ -394,13 +399,13 @@ lowest and 76.87 dB mean at OSR 8, against 73.96 dB and 76.90 dB in run I.
      - ss_1p08V_m20C
      - ff_1p32V_85C
    * - sndr_osr8, lowest / mean of 16 draws
-     - 73.96 / 76.90 dB
-     - 74.40 / 77.26 dB
-     - 73.66 / 76.54 dB
+     - 73.96 / 76.88 dB
+     - 74.33 / 77.19 dB
+     - 73.55 / 76.43 dB
    * - sndr_osr16, lowest
-     - 80.99 dB
-     - 81.33 dB
-     - 80.56 dB
+     - 80.97 dB
+     - 81.54 dB
+     - 80.46 dB
    * - lowest draw at OSR 8
      - seed 3
      - seed 3
@@ -421,14 +426,14 @@ lowest and 76.87 dB mean at OSR 8, against 73.96 dB and 76.90 dB in run I.
      - 0.0165
      - 0.0172
      - 0.0162
-   * - zero and pole fitted to the model's record
-     - 0.7517, 0.0165
-     - 0.7516, 0.0172
-     - 0.7519, 0.0162
-   * - comparator noise, preamplifier alone
-     - 149.4 uV
-     - 111.8 uV
-     - 203.2 uV
+   * - zero and pole fitted to the model's codes
+     - 0.7610, 0.0228
+     - 0.7554, 0.0186
+     - 0.7550, 0.0232
+   * - comparator noise, preamplifier and latch
+     - 169.4 uV
+     - 129.1 uV
+     - 231.5 uV
    * - input gain to the top plates
      - 0.957
      - 0.961
@@ -437,10 +442,24 @@ lowest and 76.87 dB mean at OSR 8, against 73.96 dB and 76.90 dB in run I.
      - 1.00001
      - 1.00000
      - 0.99997
+   * - mid-scale step, mean and sigma of 1000 draws
+     - 0.994, 0.1136 LSB
+     - 0.996, 0.1136 LSB
+     - 0.994, 0.1136 LSB
    * - model_agreement (model / transistor 8-code mean)
      - 0.000 (204.75 / 204.75)
      - 0.000 (204.75 / 204.75)
      - 0.125 (204.875 / 204.75)
+
+The transistors' mismatch run gives the mid-scale step a sigma of 0.1436 LSB
+over its 30 samples (cdac_mid_step, run P). The capacitor draws of those 30
+samples alone give a mean of 1.0112 and a sigma of 0.1436 LSB, which shows the
+spread is theirs and not the switches' or drivers'. The law of the kit's model
+gives a 30-sample sigma this large with a chance of about 2 %, and its 99 %
+interval for the run's sigma is 0.107 to 0.214 LSB, which holds the model's
+0.1136 LSB.
+
+The noise budget below is that of run I, with the preamplifier's noise alone.
 
 Noise budget at the worst corner (ff_1p32V_85C, seed 3, 65,536 points, each
 source alone over the nominal converter's quantization, referred to the
@@ -530,6 +549,16 @@ g enters the decisions only, so the integrator's states from a given code
 sequence do not depend on it, and this row cannot see a wrong g. The model
 codes of g = 1 have the same 8-code mean, 204.75, so model_agreement does not
 see it either. g is held by comparator_weight on the core.
+
+In run P the row read 0.0327, 0.0393 and 0.0902 LSB at tt, ss and ff, so it
+misses at ff and stands in the pending list. There the held C3 falls behind
+the model's state over the first five conversions, with the integrator's own
+time constant, and stays 33.5 uV behind (12 uV at tt and 15 uV at ss), while
+the top plates' residue just before ns0 agrees with the model's within 17 uV
+at every corner. The bias therefore enters on C2 or through ns1. The likely
+cause, not yet shown, is charge that the ns0 and clear switches add to C2, which
+the loop block deck's ratio readings of b and p leave out. C3 at the decisions
+read 0.086, 0.084 and 0.153 LSB.
 
 In run K at tt the held C3 stayed within 12.2 uV of the model's state
 (c3_held_error_lsb 0.0327 LSB, taken from that run's conv.txt by the bench's
@@ -784,6 +813,10 @@ Runs
   exactly, and the same model parameters.
 - Run C: `.ci/run` in a clean clone of commit d964a7f; the comparator offset
   spread used for the offset above.
+- Run P: `.ci/run` in a clean clone of commit 3dcd78d with an empty HOME
+  (`make test` in 2358 s); the rows of the performance table, the model figures
+  at each corner and the C3 comparison at each corner. signoff/nsadc.toml ended
+  SIGNOFF OPEN with c3_agreement in the pending list.
 - Run T: `make tone` on commit 3a16e01 (the tone record above), with its
   figures from `python3 -m model.tone analyse` with the measurement of commit
   e24c017. The eight segments took 5,824 to 6,075 s of CPU each, about 170 s a

@@ -24,64 +24,78 @@ voltage through a second input pair four times the main pair. The target is 68 d
 The comparator and the integrator are drawn as one cell, core, and every bench that holds
 them simulates its extracted netlist; the DAC arrays, bootstraps and boosters are simulated
 from their schematics. The Python model takes its parameters from block simulations at each
-corner, and the SAR logic is routed by the kit's OpenROAD flow. doc/datasheet.rst gives
-every row of the specification with its figure, margin, corner and source. Each figure
-names its run:
+corner, and the SAR logic is routed by the kit's OpenROAD flow. The datasheet gives every
+row of the specification with its figure, margin, corner and source. Each figure names its
+run:
 
 - run A: `signoff run signoff/nsadc.toml` in a clean clone of commit b49bd34, on the
   schematic with estimated wire loads and junction areas (run B: `signoff sim` of single
   benches on the same schematic, after the block benches started their top plates at vref);
 - run C: `.ci/run` in a clean clone of commit d964a7f with an empty HOME, the core extracted
   by Magic from build/layout/core.gds (wiring capacitance, no wire resistance);
-- run I: `.ci/run` in a clean clone of commit 692af20 with an empty HOME, the first run
-  with the model, the agreement bench, the routed logic and its power; run J, the same on
-  commit e226db6 (the block decks take the transient's log check, and a post figure is
-  renamed), gave every row's figure and every fault's catch exactly as run I, with
-  `make test` in 3097 s.
+- run I: `.ci/run` in a clean clone of commit 692af20, the first run with the model, the
+  routed logic and its power;
+- run K: `signoff sim signoff/nsadc.toml conv_dc --corner tt_1p20V_27C --samples 0` on
+  commit b7a8a1e, the first run of the conv_dc command bench;
+- run P: `.ci/run` in a clean clone of commit 3dcd78d with an empty HOME, with the conv_dc
+  command bench, the measurements of codes, the comparator's new rows and the c3_agreement
+  row. `make test` took 2358 s; signoff/core.toml ended SIGNOFF PASS and
+  signoff/nsadc.toml SIGNOFF OPEN, its one failing row (c3_agreement at ff) in the pending
+  list, and all four faults caught;
+- run T: `make tone` on commit 3a16e01, the tone record, outside CI.
 
 Rows of the specification on transistors, schematic against extracted core:
 
-| row | limit | corner | schematic (A) | extracted (C) | difference |
+| row | limit | corner | schematic (A) | extracted (C, P) | difference |
 |---|---|---|---|---|---|
 | conversion_dc, error of the 8-code mean at -0.6 FS | 0.5 LSB | tt / ss / ff | 0.050 / 0.050 / 0.075 | 0.050 / 0.050 / 0.050 | 0 / 0 / -0.025 |
 | conversion_levels at -0.95, -0.3, 0.3, 0.95 FS | 0.5 LSB | tt | 0.100, 0.025, 0.025, 0.100 | 0.100, 0.025, 0.025, 0.025 | 0, 0, 0, -0.075 |
-| comparator_noise, estimate from .noise | 250 uV rms | tt / ss / ff | 158 / 118 / 218 | 149.0 / 111.5 / 202.6 | -9 / -6.5 / -15.4 |
+| comparator_noise, estimate from .noise on the preamplifier | 250 uV rms | tt / ss / ff | 158 / 118 / 218 | 149.0 / 111.5 / 202.6 | -9 / -6.5 / -15.4 |
 | comparator_decision, 0.5 mV input | 10 ns | tt / ss / ff | 4.78 / 7.11 (B) / 3.57 | 5.59 / 8.59 / 4.21 | +0.81 / +1.48 / +0.64 |
 | ntf_zero | 0.705 to 0.795 | tt / ss / ff | 0.7524 / 0.7523 / 0.7527 | 0.7517 / 0.7516 / 0.7519 | -0.0007 / -0.0007 / -0.0008 |
 | ntf_zero_mismatch, 30 samples | 0.705 to 0.795 | tt | 0.7522 to 0.7525 | 0.7514 to 0.7518 | -0.0008 |
 | logic_bench, logic_reset | 0 | RTL | 0, 0 | 0, 0 | |
 | power, analog part only | 150 uW | tt / ss / ff | 53.6 to 61.7 / 60.6 / 64.2 | 61.5 to 69.7 / 68.3 / 73.1 | about +8 |
 
-Rows that rest on the model and the routed logic (run I):
+Runs C and P gave the same extracted figures in every row above.
+
+Rows that rest on the model, the conversion bench and the routed logic (run P):
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| sndr_osr8, lowest of 16 mismatch draws, -1 dBFS | 68 dB | 73.96 | 74.40 | 73.66 |
-| sndr_osr8_stretch (printed only) | 72 dB | 73.96 | 74.40 | 73.66 |
-| sndr_osr16_stretch (printed only) | 77 dB | 80.99 | 81.33 | 80.56 |
+| sndr_osr8, lowest of 16 mismatch draws, -1 dBFS | 68 dB | 73.96 | 74.33 | 73.55 |
+| sndr_osr8_stretch (printed only) | 72 dB | 73.96 | 74.33 | 73.55 |
+| sndr_osr16_stretch (printed only) | 77 dB | 80.97 | 81.54 | 80.46 |
 | loop_stability, pole from measured b, p and g | -0.5 to 0.5 | 0.0165 | 0.0172 | 0.0162 |
-| model_agreement, 8-code means at -0.6 FS | 0.5 LSB | 0.000 | 0.000 | 0.125 |
-| power at -0.95, -0.3, 0.3, 0.95 FS (analog plus logic) | 150 uW | 145.3, 145.5, 143.3, 138.4 uW at tt | | |
+| model_agreement, 8-code means at -0.6 FS, both from conv_dc | 0.5 LSB | 0.000 | 0.000 | 0.125 |
+| power at -0.95, -0.3, 0.3, 0.95 FS (analog plus logic) | 150 uW | 145.3, 145.5, 143.3, 138.4 uW | | |
 | logic_setup_slack (slow), logic_hold_slack (fast), logic_route | 0 | 2.19 ns, 0.164 ns, 0 violations | | |
 
 The model bench measures g = 4.005 to 4.008, b = 0.738 to 0.740 and p = 0.7516 to 0.7519,
-so the pole stays near 0.017. The lowest draw at OSR 8 is seed 3 at every corner: its
-mid-scale step is 1.37 LSB, and its third harmonic dominates the band. At -0.6 FS from
-reset the transistors' 8-code mean is 204.75 at every corner, and the model's is 204.75 at
-tt and ss and 204.875 at ff. The power splits into 61.5 to 69.7 uW of analog power from the
-transient and 75.6 to 76.8 uW of logic power from OpenSTA on the routed netlist (201 cells,
-2,901 um2), whose registers on the free clock take most of it.
+so the pole stays near 0.017. The model's comparator noise is now the total of the
+preamplifier and the latch (169.4, 129.1 and 231.5 uV at tt, ss and ff), which moves
+sndr_osr8 by -0.11 dB at ff against run I. The noise-transfer zero and pole fitted to the
+model's own codes and input (a noiseless record of 65,536 conversions) are 0.7610 and 0.0228
+at tt, 0.7554 and 0.0186 at ss and 0.7550 and 0.0232 at ff, against p = 0.7516, 0.7516 and
+0.7519 and the pole from b, p and g above. The lowest draw at OSR 8 is seed 3 at every
+corner: its mid-scale step is 1.37 LSB, and its third harmonic dominates the band. The
+model's DAC draws give a mid-scale step sigma of 0.1136 LSB over 1000 draws; the
+transistors' 30 samples give 0.1436 LSB, and the capacitor draws of those 30 samples alone
+give exactly that (design review, V8). At -0.6 FS from reset the transistors' 8-code mean
+is 204.75 at every corner, and the model's is 204.75 at tt and ss and 204.875 at ff. The
+power splits into 61.5 to 69.7 uW of analog power from the transient and 75.6 to 76.8 uW of
+logic power from OpenSTA on the routed netlist (201 cells, 2,901 um2).
 
 The extracted comparator decides 0.6 to 1.5 ns later because its preamplifier outputs carry
 42.5 fF of wiring each, against the 5 fF estimated on the schematic; the larger load also
 integrates the preamplifier's noise on more capacitance, so the input-referred estimate falls
-by 5.5 to 7 %. The extracted C2 and C3 wiring (71.7 fF and 179.4 fF a side) moves the zero by -0.0007, well inside its range. At tt and -0.6 FS the
-extracted core gives 204 205 205 205 204 205 205 205 204 205 205 205 (run C) and the
-schematic 204 205 205 205 205 204 205 205 205 205 204 205 (run E below): the same 8-code mean,
-204.75, with the odd codes a position apart. The extracted means at -0.95, -0.3, 0.3 and
-0.95 FS are 25.5, 358.375, 665.625 and 998.375 (run C).
+by 5.5 to 7 %. The extracted C2 and C3 wiring (71.7 fF and 179.4 fF a side) moves the zero by
+-0.0007, well inside its range. At tt and -0.6 FS the extracted core gives 204 205 205 205
+204 205 205 205 204 205 205 205 (runs C and P) and the schematic 204 205 205 205 205 204 205
+205 205 205 204 205 (run E below): the same 8-code mean, 204.75, with the odd codes a
+position apart.
 
-The project's own rows (run C, extracted core; cdac_dc and stress drive the core):
+The project's own rows (run P, extracted core; cdac_dc and stress drive the core):
 
 | row | limit | tt_1p20V_27C | ss_1p08V_m20C | ff_1p32V_85C |
 |---|---|---|---|---|
@@ -91,39 +105,65 @@ The project's own rows (run C, extracted core; cdac_dc and stress drive the core
 | top_plate_droop at vin 0.2 and 1.0 V | 0.1 LSB | 0.058, 0.054 | 0.038, 0.035 | 0.075, 0.068 |
 | sampling_switch_stress | 1.65 V | 1.289 | 1.278 | 1.277 |
 | c3_drift over one conversion | 0.1 LSB | 0.00015 | 0.00015 | 0.00087 |
+| c3_agreement, C3 held against the model's state (pending at ff) | 0.08 LSB | 0.0327 | 0.0393 | 0.0902 |
+| comparator_systematic_offset, no mismatch | 0.25 mV | +0.059 | +0.039 | +0.078 |
+| comparator_noise_total, preamplifier and latch | 250 uV rms | 169.0 | 128.9 | 230.8 |
 | core_decision, the core alone on 6.75 pF top plates (signoff/core.toml) | 10 ns | 5.54 | 8.52 | 4.19 |
 
-Mismatch, 30 fixed-seed samples at tt (run C, extracted core, each bound's source in
+device_stress holds at the three corners of the locked limits only. Slow and typical devices
+at 1.32 V exceed 1.65 V (design review, V5), which stands in signoff/pending. c3_agreement
+misses its 0.08 LSB at ff: the held C3 falls 33.5 uV behind the model's state there, a bias
+that builds up with the integrator's time constant while the residues at ns0 agree within
+17 uV (the design failures note, "C3 held behind the model at ff"). At the decisions C3
+carries a further reversible shift of about -20 uV from the top plates' settling, which
+conv_dc prints as c3_error_lsb (0.086, 0.084 and 0.153 LSB). The latch's share of
+comparator_noise_total comes from .noise over its steady-state band and may be low by about
+1.5 times (design review, V7), which also stands in signoff/pending.
+
+Mismatch, 30 fixed-seed samples at tt (run P, extracted core, each bound's source in
 signoff/nsadc.toml):
 
 | row | bound | mean | sigma | worst samples |
 |---|---|---|---|---|
-| comparator_offset, input-referred, untrimmed | +-160 mV | +0.38 mV | 3.88 mV | -8.05 mV, +8.36 mV |
+| comparator_offset, input-referred, untrimmed | +-20.1 mV (5 x 4.02 mV from the kit's MOS mismatch) | +0.38 mV | 3.88 mV | -8.09 mV, +8.42 mV |
 | comparator_weight g, from comp_noise | 1.334 to 6.666 | 3.994 | 0.011 | 3.976, 4.021 |
 | cdac_mid_step, D = 511 to 512 | 0.548 to 1.452 LSB | 1.011 LSB | 0.144 LSB | 0.768, 1.286 LSB |
-| ntf_zero_mismatch | 0.705 to 0.795 | 0.7517 | 0.0001 | 0.7514, 0.7518 |
+| ntf_zero_mismatch | 0.705 to 0.795 | 0.7516 | 0.0001 | 0.7514, 0.7518 |
 
-Without mismatch the comparator's offset is +0.08 mV at all three corners, with no hysteresis
-within the search's 0.08 mV resolution (`signoff sim signoff/nsadc.toml comp_offset --corner
-C --samples 0` on commit d964a7f, core extracted). C3's common mode, printed by conv_dc after each
-conversion, stays between 0.606 V and 0.610 V at all three corners (run C).
+C3's common mode, printed by conv_dc after each conversion, stays between 0.606 V and
+0.610 V at all three corners (run C).
 
-Planted faults (run C), each a patch under tests/faults/ applied to a copy: preset_polarity
+The tone record (run T, the datasheet's Tone record) converts a coherent -1 dBFS tone of
+256 conversions through the whole converter at tt, noiseless, in 8 segments from reset,
+beside the model on the same sampled input:
+
+| figure | transistors | model |
+|---|---|---|
+| SNDR at OSR 8 | 78.4 dB | 76.4 dB |
+| SNDR at OSR 16 | 83.0 dB | 80.2 dB |
+| SFDR | 70.3 dB | 71.9 dB |
+| HD2, HD3 | -88.3, -90.4 dBc | -90.6, -89.6 dBc |
+
+The codes agree in 134 of 256 conversions and never differ by more than 1. The 2.0 dB at
+OSR 8 lie inside the spread of the model's own 256-point records (72.5 to 76.9 dB for a
+random 0.05 LSB shift of each segment's input), and both harmonics stand at the record's
+floor.
+
+![Tone record, transistors and model](doc/tone_spectrum.png)
+
+Planted faults (run P), each a patch under tests/faults/ applied to a copy: preset_polarity
 switches the preset divider on during conversion in spice/integrator.sp and layout/core.py
-together, so LVS still matches; ntf_zero caught it at every corner (0.0003 to 0.0036).
-c2_unit_in_c3 wires one C2 unit into C3 in the layout script alone; LVS of signoff/core.toml
-caught it (C2 752.4 um2 and C3 5266.8 um2 of cap_cmim against 1504.8 and 4514.4).
+together, so LVS still matches; ntf_zero caught it at every corner. c2_unit_in_c3 wires one
+C2 unit into C3 in the layout script alone; LVS of signoff/core.toml caught it.
 integrator_inputs_swapped and weighted_pair_1x change the core's schematic and layout script
 together; the model bench reads g = -4.0 (pole 1.49) and g = 1.0 (pole 0.56) through the
 core's ports, so loop_stability fails. ns0_overlap decodes ns0 so that it also fires in cycle
-0, over the sampling phases, and the logic bench reports 24 failures. In run I each of the
-four faults of signoff/nsadc.toml failed its row at every corner it ran (loop_stability
-0.558 to 0.560 and 1.486 to 1.487, ntf_zero 0.0003 to 0.0036, logic_bench 24 failures).
+0, over the sampling phases, and the logic bench fails. Each fault failed its row in run P.
 
 Outside CI, and recorded here:
 
-- Crossings (fast transistors at low supply, and passives against transistors):
-  doc/crossings.rst, by `make crossings`; every block meets every row at the three crossings,
+- Crossings (fast transistors at low supply, and passives against transistors): the corner
+  crossings note, by `make crossings`; every block meets every row at the three crossings,
   on the schematic and on the extracted core.
 - Power-up: conv_dc at ss_1p08V_m20C with vdd and vref ramping from 0 V over 1 us, rst_n
   rising 1 us after the supplies are up, every node starting at 0 V; `make powerup` on commit
@@ -134,21 +174,22 @@ Outside CI, and recorded here:
   takes C2 and C3 from 0.49 V at the end of the ramp to 0.607 V within 0.5 us, while rst_n is
   still low; the top plates float at 0.17 V until the first sampling, which takes them to
   0.8 V, and the first conversion's C3 common mode is 0.608 V, as from a reset-only start.
-- Simulation time (doc/failures.rst, "xtrtol restored, runs stopped"): ngspice runs the
-  whole converter at trtol 1 because of the d_cosim logic. On the schematic, with seven runs
-  sharing 8 cores, one conversion took 70.3 s of CPU at tt and 69.7 s at ss; with
+  conv_dc has since become a command bench; `make powerup` passes tramp to it, which was not
+  run again.
+- Simulation time (the design failures note, "xtrtol restored, runs stopped"): ngspice runs
+  the whole converter at trtol 1 because of the d_cosim logic. On the schematic, with seven
+  runs sharing 8 cores, one conversion took 70.3 s of CPU at tt and 69.7 s at ss; with
   `.option xtrtol=7` and KLU 41.3 s and 41.8 s, but three of seven runs stopped with
-  "timestep too small" and the mean at -0.95 FS moved, so the deck keeps trtol 1. With the
-  core extracted and every core busy (run C) one conversion took 119.5 s at tt, 122.3 s at ss
-  and 134.3 s at ff, and `make test` took 2254 s (37.6 minutes).
-- CI time (run I, 8 cores): `make test` took 3350 s (55.8 minutes): the flow 63 s, the rest of the
-  build, pytest and signoff/core.toml 44 s, the rows of signoff/nsadc.toml 3090 s and its four faults
-  153 s. Ten whole-converter runs of 12 conversions (conv_dc at three corners, conv_levels at
-  four levels and the agreement bench at three corners) took 1414 to 1599 s each at 110 to
-  133 s of CPU a conversion, in two waves on 8 cores. The other benches take at most 107 s a
-  run: the model bench 89 to 102 s a corner (its block decks; the model itself 0.2 s),
-  stress 107 s, cdac_dc 91 s, comp_delay 80 s, ntf_zero 78 s, comp_offset 75 s and
-  comp_noise 19 s. This is above the 30-minute aim and the 35 minutes of the plan.
+  "timestep too small" and the mean at -0.95 FS moved, so the deck keeps trtol 1.
+- CI time (run P, 8 cores): `make test` took 2358 s (39.3 minutes), of which the rows of
+  signoff/nsadc.toml took 2109 s and its four faults 149 s. The seven whole-converter runs
+  (conv_dc at three corners, conv_levels at four levels) ran in one wave: conv_dc 1372 to
+  1499 s a run at 106.7 to 118.0 s of CPU a conversion (with its block simulations), and
+  conv_levels 1210 to 1255 s at 100.6 to 104.3 s a conversion. The other benches take at
+  most 90 s a run: the model bench 84 to 90 s a corner (block simulations 82 to 88 s of CPU,
+  the model itself under 1 s), stress 63 to 81 s, cdac_dc 55 to 77 s, comp_delay 65 to 77 s,
+  ntf_zero 38 to 75 s, comp_offset 62 to 70 s and comp_noise 21 to 29 s. This is above the
+  30-minute aim.
 
 ![Two conversions at tt, -0.6 of full scale](doc/conv_dc_tt.png)
 
@@ -270,8 +311,10 @@ OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scip
 matplotlib and pytest (versions pinned in requirements.txt), and `signoff`, the sign-off
 command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A
 configuration with a failing row that stands in signoff/pending ends SIGNOFF OPEN, and CI
-prints that list at its end. In runs I and J both configurations ended SIGNOFF PASS with the list
-empty. No package had to be replaced.
+prints that list at its end. In run P signoff/core.toml ended SIGNOFF PASS and
+signoff/nsadc.toml SIGNOFF OPEN, so the converter is not signed off while c3_agreement
+misses at ff. The list also holds the review's open faults V5, V7, V9 and V10. No package
+had to be replaced.
 
 ## Layout of the repository
 
