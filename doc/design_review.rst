@@ -234,7 +234,9 @@ run of L2 covers.
      - CI's time in the README: `make test` took 2254 s in the clean-clone run
        of commit d964a7f and 3350 s in that of commit 692af20, with the three
        agreement runs, over the budget, because a conversion on the extracted
-       core costs 110 to 134 s of CPU with every core busy.
+       core costs 110 to 134 s of CPU with every core busy. With the agreement
+       folded into conv_dc, the clean-clone run of commit 3dcd78d took 2358 s
+       in one wave of seven whole-converter runs.
    * - D5
      - Switching activity from another bench, absent under `signoff sim`,
        would feed the power row.

@@ -253,7 +253,8 @@ The first agreement run at tt finished its 12 conversions and then stopped,
 because it loads bench/conv_post.py by path and that file had meanwhile begun
 to import its neighbour bench/logic_power.py, which was not on the module path.
 The bench now puts bench/ on the path before loading the post, and a pytest
-case loads the post in a fresh interpreter.
+case loads the post in a fresh interpreter. The agreement bench has since been
+folded into conv_dc, which loads the post the same way.
 
 Parallel layout builds broke the kit's PCells
 ---------------------------------------------
