@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model.blocks import BlockError, measure_parameters
+from model.model_bench import print_figures
 from model.nsadc import Parameters, simulate
 from model.transient import TransientError, build_deck, load_post, run_ngspice, set_param
 
@@ -229,11 +230,6 @@ def main(argv):
     figures["cpu_s_per_conversion"] = sum(cpu) / (SEGMENTS * (WARMUP + KEPT))
     print_figures(figures)
     return 0
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}", flush=True)
 
 
 if __name__ == "__main__":
