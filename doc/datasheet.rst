@@ -555,10 +555,22 @@ misses at ff and stands in the pending list. There the held C3 falls behind
 the model's state over the first five conversions, with the integrator's own
 time constant, and stays 33.5 uV behind (12 uV at tt and 15 uV at ss), while
 the top plates' residue just before ns0 agrees with the model's within 17 uV
-at every corner. The bias therefore enters on C2 or through ns1. The likely
-cause, not yet shown, is charge that the ns0 and clear switches add to C2, which
-the loop block deck's ratio readings of b and p leave out. C3 at the decisions
-read 0.086, 0.084 and 0.153 LSB.
+at every corner. The bias therefore enters on C2 or through ns1. C3 at the
+decisions read 0.086, 0.084 and 0.153 LSB.
+
+The conversions of run Q (the same figures as run P) show where: each held C3
+less p times the one before leaves what reached C3 from C2, and at ff that is b
+times the residue less 12 to 15 uV at codes 204 and 205. Over the five input
+levels of conv_dc and conv_levels at tt, the bias that each conversion adds to
+the held C3 follows 3.2 uV plus 12.0 uV per volt of input, a C2 term of about
+6 uV plus 62 uV per volt: charge that ns0 leaves on C2 as it opens, depending
+on the code. Through g and the integrator's gain of 1/(1 - p) it is a small
+offset and gain of the loop's threshold, which the codes do not show (conversion_dc
+0.05 LSB at each corner). The loop block deck, run with two more conversions at
+static codes, read a slope three times larger, so the model does not take the
+term, and the row stays pending after three attempts (the design failures note,
+"C3 held behind the model at ff"). The first conversion alone reads 0.058 LSB
+at ff, where the held C3 stands 21.4 uV above the model's zero state.
 
 In run K at tt the held C3 stayed within 12.2 uV of the model's state
 (c3_held_error_lsb 0.0327 LSB, taken from that run's conv.txt by the bench's
@@ -817,6 +829,11 @@ Runs
   (`make test` in 2358 s); the rows of the performance table, the model figures
   at each corner and the C3 comparison at each corner. signoff/nsadc.toml ended
   SIGNOFF OPEN with c3_agreement in the pending list.
+- Run Q: `.ci/run` in a clean clone of commit 8734ca1 with an empty HOME
+  (`make test` in 2182 s); the same figures as run P. Its conv_dc and
+  conv_levels records (conv.txt) gave the C2 term of the C3 comparison above,
+  and a copy of the loop block deck with two more conversions at D = 832 and
+  D = 192, run on the same corner files, gave the static reading of it.
 - Run T: `make tone` on commit 3a16e01 (the tone record above), with its
   figures from `python3 -m model.tone analyse` with the measurement of commit
   e24c017. The eight segments took 5,824 to 6,075 s of CPU each, about 170 s a

@@ -341,8 +341,11 @@ DAC arrays, bootstraps and boosters, and stand in signoff/pending until then.
        and a retention of 0.9 reads 0.127 LSB. g = 1 reads 0 because g does
        not enter the states of a given code sequence. g is held by
        comparator_weight through the core's ports and by loop_stability, and
-       the tone record shows the shaping on transistors.
-     - closed for b and retention; g by other rows
+       the tone record shows the shaping on transistors. The row misses at
+       ff (0.0902 LSB) and stays pending after three attempts: ns0 leaves a
+       code-dependent charge on C2 that the model does not hold (the design
+       failures note, "C3 held behind the model at ff").
+     - closed for b and retention; g by other rows; c3_agreement pending at ff
    * - V4
      - No transistor record with a tone existed.
      - `make tone`: a coherent -1 dBFS tone of 256 conversions through the

@@ -344,7 +344,32 @@ on the top plates just before ns0 agree with the model's within 17 uV at every
 corner, so the bias enters between ns0 and the held reading, on C2 or through
 ns1. The model takes b and p as ratios from the loop block deck, which leaves
 out any charge that the ns0 and clear switches add, and that charge grows at
-the fast, hot corner. C2's nets lie inside the drawn core and are not saved by
-the conversion deck, so this is not yet shown. The row stands in the pending
-list with both readings tried. The next step is an additive C2 term read by
-the loop block deck with zero residue, and C2's nets labelled and saved.
+the fast, hot corner.
+
+The third attempt read that charge. In the conversions of the clean-clone run
+Q (commit 8734ca1), each held C3 less p times the one before leaves the part of
+C2 that reached C3: at ff it is b times the residue less 12 to 15 uV at codes
+204 and 205. Over the five levels of conv_dc and conv_levels at tt the bias
+that each conversion adds to the held C3 follows 3.2 uV plus 12.0 uV per volt
+of input, which is a C2 term of about 6 uV plus 62 uV per volt: charge that
+ns0 leaves on C2 as it opens, depending on the code. The top plates carry the
+other share, -13.6 to +24.2 uV after ns0 over the same levels. A copy of the
+loop block deck with two more conversions, at D = 832 and D = 192 with +-0.5 V
+sampled so that the residues stay under 0.2 mV, read C2's nets (xint_c2p and
+xint_c2n of the extracted core) after ns0 beside the top plates before it. C2
+less b times the residue read -0.4 and -2.7 uV at D = 512 (tt, ff), the same
+as the fixed point of the deck's own C3 readings, but +89 and +109 uV at
+D = 832 and -97 and -123 uV at D = 192, three times the slope that the
+conversions show. The model's states on run Q's codes with that term read
+0.198 LSB at tt and 0.204 LSB at ff, worse than without it, so the model did
+not take it. The deck holds each code for the whole conversion with the
+comparator idle, while a conversion sets the bits one by one with the
+comparator deciding; which of the two sets the charge is not shown.
+
+The floor of this comparison is the first conversion: there the held C3 reads
++21.4 uV at ff (5.4 uV at tt) where the model holds 0, 0.058 LSB, and a C2
+term of -15 to -55 uV at these codes would have left that floor alone. The row
+stays in the pending list at 0.0902 LSB after the three attempts: C3 at the
+decisions, C3 held, and a C2 term read by a block deck. Meeting it needs a
+block deck that reproduces the conversion's charge on C2, or a switch that
+leaves less of it.
