@@ -563,8 +563,9 @@ less p times the one before leaves what reached C3 from C2, and at ff that is b
 times the residue less 12 to 15 uV at codes 204 and 205. Over the five input
 levels of conv_dc and conv_levels at tt, the bias that each conversion adds to
 the held C3 follows 3.2 uV plus 12.0 uV per volt of input, a C2 term of about
-6 uV plus 62 uV per volt: charge that ns0 leaves on C2 as it opens, depending
-on the code. Through g and the integrator's gain of 1/(1 - p) it is a small
+6 uV plus 62 uV per volt: charge that reaches C2 between ns0 and ns1 and depends
+on the code, most likely from ns0 as it opens (the conversion deck does not
+save C2, so its own share is not read). Through g and the integrator's gain of 1/(1 - p) it is a small
 offset and gain of the loop's threshold, which the codes do not show (conversion_dc
 0.05 LSB at each corner). The loop block deck, run with two more conversions at
 static codes, read a slope three times larger, so the model does not take the

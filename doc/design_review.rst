@@ -342,8 +342,9 @@ DAC arrays, bootstraps and boosters, and stand in signoff/pending until then.
        not enter the states of a given code sequence. g is held by
        comparator_weight through the core's ports and by loop_stability, and
        the tone record shows the shaping on transistors. The row misses at
-       ff (0.0902 LSB) and stays pending after three attempts: ns0 leaves a
-       code-dependent charge on C2 that the model does not hold (the design
+       ff (0.0902 LSB) and stays pending after three attempts: a
+       code-dependent charge reaches C2 between ns0 and ns1, most likely from
+       ns0 as it opens, and the model does not hold it (the design
        failures note, "C3 held behind the model at ff").
      - closed for b and retention; g by other rows; c3_agreement pending at ff
    * - V4

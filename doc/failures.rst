@@ -352,13 +352,16 @@ C2 that reached C3: at ff it is b times the residue less 12 to 15 uV at codes
 204 and 205. Over the five levels of conv_dc and conv_levels at tt the bias
 that each conversion adds to the held C3 follows 3.2 uV plus 12.0 uV per volt
 of input, which is a C2 term of about 6 uV plus 62 uV per volt: charge that
-ns0 leaves on C2 as it opens, depending on the code. The top plates carry the
-other share, -13.6 to +24.2 uV after ns0 over the same levels. A copy of the
-loop block deck with two more conversions, at D = 832 and D = 192 with +-0.5 V
-sampled so that the residues stay under 0.2 mV, read C2's nets (xint_c2p and
+reaches C2 between ns0 and ns1 and depends on the code. The conversion deck
+does not save C2, so which switch adds it is not read; ns0 is the likely one,
+since the top plates also move as it opens, by -13.6 to +24.2 uV beyond b times
+the residue over the same levels. A copy of the loop block deck with two more
+conversions, at D = 832 and D = 192 with +0.5 V and -0.5 V of differential
+input, so that the residues stay under 0.2 mV, read C2's nets (xint_c2p and
 xint_c2n of the extracted core) after ns0 beside the top plates before it. C2
-less b times the residue read -0.4 and -2.7 uV at D = 512 (tt, ff), the same
-as the fixed point of the deck's own C3 readings, but +89 and +109 uV at
+less b times the residue read -0.4 and -2.7 uV at D = 512 (tt, ff), within
+0.8 uV of the fixed point of the deck's own C3 readings (-0.3 and -1.9 uV), but
++89 and +109 uV at
 D = 832 and -97 and -123 uV at D = 192, three times the slope that the
 conversions show. The model's states on run Q's codes with that term read
 0.198 LSB at tt and 0.204 LSB at ff, worse than without it, so the model did

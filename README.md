@@ -114,9 +114,10 @@ device_stress holds at the three corners of the locked limits only. Slow and typ
 at 1.32 V exceed 1.65 V (design review, V5), which stands in signoff/pending. c3_agreement
 misses its 0.08 LSB at ff: the held C3 falls 33.5 uV behind the model's state there, a bias
 that builds up with the integrator's time constant while the residues at ns0 agree within
-17 uV. The bias is charge that ns0 leaves on C2 as it opens, which depends on the code; a
-term read by the loop block deck at static codes has three times the slope that the
-conversions show, so the model does not take it, and the row stays pending after three
+17 uV. The bias is charge that reaches C2 between ns0 and ns1 and depends on the code, most
+likely from ns0 as it opens (the conversion deck does not save C2). A term read by a copy of
+the loop block deck at static codes (run Q's corner files) has three times the slope that
+run Q's conversions show, so the model does not take it, and the row stays pending after three
 attempts (the design failures note, "C3 held behind the model at ff"). At the decisions C3
 carries a further reversible shift of about -20 uV from the top plates' settling, which
 conv_dc prints as c3_error_lsb (0.086, 0.084 and 0.153 LSB). The latch's share of
