@@ -26,9 +26,6 @@ xcb bp bn cap_cmim w=23u l=23u
 xcharge vdd vg bp bp sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbot bn hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xin vref vg bn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* estimated wire load
-cwbp bp vss 3f
-cwbn bn vss 3f
 
 * GATE SWITCH
 * xtop at 104 uA/um (pmos ss table). xoff (36 uA/um at L 0.5, pmos ss table) carries a
