@@ -19,8 +19,8 @@ NMOS = [
     ("xdln", 1, 0.5, 0.5, "vss", "phib", "phid"),
     ("xhdd", 2, 0.5, 0.13, "vss", "phid", "hm"),
     ("xhdc", 3, 0.5, 0.13, "hm", "phi", "hold"),
-    ("xvgd", 4, 1.0, 0.13, "vss", "phib", "vgm"),
-    ("xvgc", 5, 3.0, 0.13, "vgm", "vdd", "vg"),
+    ("xvgd", 4, 1.0, 0.13, "vss", "phib", "vgm"),  # release
+    ("xvgc", 5, 3.0, 0.13, "vgm", "vdd", "vg"),  # release
     ("xin", 6, 1.0, 0.13, "vref", "vg", "bn"),
     ("xon", 7, 1.0, 0.13, "bn", "phi", "x"),
     ("xbot", 8, 1.0, 0.13, "bn", "hold", "vss"),
@@ -30,7 +30,7 @@ PMOS = [
     ("xdlp", 1, 0.5, 0.5, "vdd", "phib", "phid"),
     ("xhdb", 2, 0.5, 0.13, "vdd", "phid", "hold"),
     ("xhda", 3, 0.5, 0.13, "hold", "phi", "vdd"),
-    ("xvgh", 4, 0.3, 0.13, "vdd", "phib", "vgm"),
+    ("xvgh", 4, 0.3, 0.13, "vdd", "phib", "vgm"),  # release
     ("xrel", 5, 0.5, 0.13, "vdd", "phi", "x"),
 ]
 # bulk bp, in their own well
