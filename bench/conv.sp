@@ -21,7 +21,13 @@ vvdd level_vdd 0 pwl(0 {tramp > 0 ? 0 : vdd} {tramp + 1p} {vdd})
 rvdd level_vdd vdd 1
 rvss vss 0 1
 vvref level_vref 0 pwl(0 {tramp > 0 ? 0 : vref} {tramp + 1p} {vref})
-rvref level_vref vref 10
+
+* REFERENCE SOURCE
+* The worst that the datasheet allows: 10 ohm behind 100 nF at the pin, and a 2 nH bond wire.
+rvref level_vref vref_pin 10
+cvref_pin vref_pin 0 100n
+lvref_bond vref_pin vref_bond 2n
+rvref_bond vref_bond vref 0.1
 
 * INPUT THROUGH THE SOURCE IMPEDANCE
 vinp level_vinp 0 sin({vcm + level*vref/2} {amplitude/2} {ftone} 0 0 {phase})
@@ -69,7 +75,7 @@ cvalid valid 0 5f
 .tran 1n {tstop} 0 5n
 
 .control
-save level_vdd level_vref level_vinp level_vinn vvdd#branch vvref#branch
+save level_vdd level_vref level_vinp level_vinn vvdd#branch lvref_bond#branch
 save code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid clk rst_n
 save xadc.comp xadc.outn xadc.clkc xadc.vgtop xadc.samp xadc.ns0
 save xadc.ns1 xadc.intp xadc.intn xadc.topp xadc.topn vinp vinn xadc.vgp xadc.vgn
@@ -91,8 +97,9 @@ foreach plate bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 botd
   let vgd_samp = (worst gt vgd_samp)*worst + (worst le vgd_samp)*vgd_samp
 end
 
+* The reference current is taken at the bond wire, behind the pin's 100 nF.
 let i_vdd = vvdd#branch
-let i_vref = vvref#branch
+let i_vref = -lvref_bond#branch
 let c3p = v(xadc.intp)
 let c3n = v(xadc.intn)
 let ns1 = v(xadc.ns1)

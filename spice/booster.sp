@@ -19,7 +19,8 @@ xhdc hold phi hm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xhdd hm phid vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * BOOST CAPACITOR
-* 0.8 pF against about 30 fF of switch gates and wire, so vg reaches 0.96 of vdd + vref.
+* 0.8 pF against about 90 fF of the two top-plate switches, their wire and its own wiring, so
+* vg reaches 0.9 of vdd + vref (1.80 V at tt).
 * bn is lifted to vref through a switch gated by vg, so bp cannot rise before vg follows it.
 * xin 1.17 kohm um at 0.8 V (switch ss table).
 xcb bp bn cap_cmim w=23u l=23u
