@@ -40,7 +40,7 @@ powerup: rtl layout
 	@grep -h "codes\|error_lsb" build/powerup/spec/conv_dc/ss_1p08V_m20C_tramp_1e-06/command.log
 
 # DRAWN CORE
-layout: build/layout/core.gds build/layout/booster.gds
+layout: build/layout/core.gds build/layout/booster.gds build/layout/decap.gds
 
 build/layout/core.gds: layout/core.py
 	mkdir -p build/layout
@@ -53,6 +53,11 @@ build/layout/booster.gds: layout/booster.py layout/core.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
 		klayout -zz -r layout/booster.py
+
+build/layout/decap.gds: layout/decap.py layout/core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
+		klayout -zz -r layout/decap.py
 
 # ROUTED LOGIC
 # The flow starts afresh whenever the logic or its configuration changes.
