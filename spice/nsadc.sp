@@ -129,13 +129,13 @@ xbclr clr vgc vref vdd vss booster
 xcore topp topn clkc comp outn vg0 vg1 vgc rst intp intn vref vdd vss core
 
 * DECOUPLING
-* 21.6 pF on vdd and 10.8 pF on vref
-xdecvdd0 vdd vss cap_cmim w=60u l=60u
-xdecvdd1 vdd vss cap_cmim w=60u l=60u
-xdecvdd2 vdd vss cap_cmim w=60u l=60u
-xdecvdd3 vdd vss cap_cmim w=60u l=60u
-xdecvref0 vref vss cap_cmim w=60u l=60u
-xdecvref1 vref vss cap_cmim w=60u l=60u
+* 24.6 pF on vdd and 12.3 pF on vref at typical, at least 22.2 pF and 11.1 pF at every corner
+xdecvdd0 vdd vss decap
+xdecvdd1 vdd vss decap
+xdecvdd2 vdd vss decap
+xdecvdd3 vdd vss decap
+xdecvref0 vref vss decap
+xdecvref1 vref vss decap
 
 * estimated wire load
 cwvgp vgp vss 30f
