@@ -108,7 +108,7 @@ meas tran v513 find vdiff at=242.8n
 meas tran w512 find vdiff at=399.05n
 meas tran wstep find vdiff at=430.3n
 
-* The offset capacitor puts +0.125 LSB here. With both dummies alike it reads -0.375 or +0.625.
+* The offset capacitor puts +0.17 LSB here. With both dummies alike it reads -0.33 or +0.67.
 if (v512 > mark) & (v511 > mark) & (v513 > mark)
   let step = (v511 - v513)/2
   let offset_lsb = v512/step

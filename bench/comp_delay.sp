@@ -9,10 +9,10 @@ comp_delay: comparator decision time for a 0.5 mV main input, core driven by bot
 .param tb={ta + 7*tclk}
 .param lsb={2*vref/1024}
 .param vmain=0.5m
-* The offset capacitor adds 0.125 LSB to the effective input, so the sampled input is moved
+* The offset capacitor adds 0.172 LSB to the effective input, so the sampled input is moved
 * by the same amount. The top plates then carry about 0.48 mV, slightly less than vmain
 * because of their parasitics, and the deck prints that value.
-.param voffset={-0.125*lsb}
+.param voffset={-0.172*lsb}
 
 * SUPPLY AND REFERENCE
 vvdd vdd_src 0 {vdd}

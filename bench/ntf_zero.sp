@@ -1,7 +1,7 @@
 ntf_zero: noise-transfer zero and C3 hold of the integrator, driven by both DAC arrays
 
 * Conversion 0 leaves a residue of 64 LSB (D = 448) and the later ones only the constant
-* offset of the quarter-unit capacitor (D = 512). Successive differences of C3 after each ns1
+* offset set by the offset capacitor (D = 512). Successive differences of C3 after each ns1
 * cancel that offset. Conversion 4 has no ns1, so C3 holds over a whole conversion. The
 * comparator clock stays low, since only the integrator's phases matter here.
 

@@ -182,8 +182,9 @@ xnordc pdd dd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 xnordd pdd samp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * OFFSET CAPACITOR
-* A quarter unit by capacitance, since area and perimeter cannot both scale below one unit.
-xco top boto cap_cmim w=0.974u l=0.974u
+* The smallest square that the MIM width and area rules allow (1.15 um, 1.32 um2), 0.34 of a
+* unit by capacitance. A quarter unit would need 0.974 um, below the 1.14 um minimum width.
+xco top boto cap_cmim w=1.15u l=1.15u
 xupo boto puo vref vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xdno boto puo vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xnandoa puo do vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
