@@ -3,10 +3,6 @@
 * TOP PLATE
 * 1.17 kohm um at 0.8 V with the booster's gate (switch ss table), about 120 ohm
 xtps top vgtop vref vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* estimated wire load
-cwtop top vss 200f
-cwvg vg vss 20f
-cwvgtop vgtop vss 5f
 
 * SAMP INVERTER
 * 170 ps into 50 fF (inv ss table)
@@ -34,8 +30,6 @@ xnor9a nor9 samp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 xnor9b pd9 d9 nor9 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnor9c pd9 d9 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xnor9d pd9 samp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* estimated wire load
-cwb9 bot9 vss 20f
 
 * bit 8
 xc8 top bot8 cap_cmim w=1022.99902u l=1.00097847u
@@ -50,8 +44,6 @@ xnor8a nor8 samp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 xnor8b pd8 d8 nor8 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnor8c pd8 d8 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xnor8d pd8 samp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* estimated wire load
-cwb8 bot8 vss 10f
 
 * bit 7
 xc7 top bot7 cap_cmim w=510.998039u l=1.00196079u
@@ -66,8 +58,6 @@ xnor7a nor7 samp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1
 xnor7b pd7 d7 nor7 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xnor7c pd7 d7 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xnor7d pd7 samp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* estimated wire load
-cwb7 bot7 vss 5f
 
 * bit 6
 xc6 top bot6 cap_cmim w=254.996063u l=1.00393707u
