@@ -40,7 +40,7 @@ powerup: rtl layout
 	@grep -h "codes\|error_lsb" build/powerup/spec/conv_dc/ss_1p08V_m20C_tramp_1e-06/command.log
 
 # DRAWN CORE
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/cdac.gds
 
 build/layout/core.gds: layout/core.py
 	mkdir -p build/layout
@@ -48,6 +48,11 @@ build/layout/core.gds: layout/core.py
 	# once (parallel fault builds) can break each other. The lock runs them one at a time.
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
 		klayout -zz -r layout/core.py
+
+build/layout/cdac.gds: layout/cdac.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
+		klayout -zz -r layout/cdac.py
 
 # ROUTED LOGIC
 # The flow starts afresh whenever the logic or its configuration changes.
