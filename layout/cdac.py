@@ -22,6 +22,11 @@ STRIP = 0.82            # half width of a TopMetal1 strip
 COLUMNS = 32
 ROWS = 32
 OFFSET_SIDE = 1.15      # offset capacitor, the smallest square the MIM rules allow
+# The strips of columns 0 and 31 reach 0.75 um further toward the ring over their own plates.
+# An inner plate also takes fringe from its neighbour's strip, which the ring's vss strip does
+# not give, and without it bit 9 lacked 2.1 fF in the extraction (mid-scale step 0.66 LSB).
+EDGE_WIDEN = 0.75
+RING_SPACE = 0.6        # extra space between ring and array, for TM1.b beside the wider strips
 
 # Columns 0 to 14, mirrored into 31 to 17
 LEFT_COLUMNS = [9, 8, 9, 7, 9, 8, 9, 6, 9, 8, 9, 7, 9, 8, 9]
@@ -270,11 +275,12 @@ class Cdac:
         self.pen = Pen(layout, cell)
         self.x0 = 2.1                   # centre of ring column -1
         self.y0 = 41.1                  # centre of ring row -1
-        self.taps = {}                  # bus net -> [(x, from_array)]
+        self.taps = {}                  # bus net -> [(x, top, width)] of array tracks
         self.column_tracks = []         # x of every Metal3 track leaving the array
 
     def cx(self, column):
-        return self.x0 + PITCH * (column + 1)
+        x = self.x0 + PITCH * (column + 1)
+        return x + RING_SPACE * ((column >= 0) + (column >= COLUMNS))
 
     def cy(self, row):
         return self.y0 + PITCH * (row + 1)
@@ -294,6 +300,9 @@ class Cdac:
         return "botd" if bit == 0 else "bot%d" % bit
 
     # UNIT ARRAY
+    # Every unit has a plate of its own, its own via to its track and a Metal4 shield under
+    # each gap, so every unit couples to the top plate alike. Plates of one bit joined into
+    # a Metal5 strip took 0.02 fF a unit more than units alone, 0.07 LSB at mid-scale.
     def draw_array(self):
         pen = self.pen
         for row in range(-1, ROWS + 1):
@@ -306,20 +315,18 @@ class Cdac:
                     pen.pcell("cmim", x - 1.0, y - 1.0, w="2u", l="2u")
                 pen.box("Metal5", x - PLATE, y - PLATE, x + PLATE, y + PLATE)
 
-        # bottom plates of one-bit columns join along the column
-        for column in range(COLUMNS):
-            for row in range(ROWS - 1):
-                if self.net(column, row) == self.net(column, row + 1):
-                    x, y = self.cx(column), self.cy(row)
-                    pen.box("Metal5", x - PLATE, y + PLATE, x + PLATE, y + PITCH - PLATE)
-
         # TOP PLATE
         # One TopMetal1 strip over each column, joined by a spine over row 31, so the top
         # plate lies over unit plates and their gaps only.
         for column in range(COLUMNS):
             x = self.cx(column)
             low = self.cy(-1 if column == 15 else 0) - STRIP
-            pen.box("TopMetal1", x - STRIP, low, x + STRIP, self.cy(ROWS - 1) + STRIP)
+            left, right = x - STRIP, x + STRIP
+            if column == 0:
+                left -= EDGE_WIDEN
+            if column == COLUMNS - 1:
+                right += EDGE_WIDEN
+            pen.box("TopMetal1", left, low, right, self.cy(ROWS - 1) + STRIP)
         pen.box("TopMetal1", self.cx(0) - STRIP, self.cy(ROWS - 1) - STRIP,
                 self.cx(COLUMNS - 1) + STRIP, self.cy(ROWS - 1) + STRIP)
         self.centre = (self.cx(15) + self.cx(16)) / 2
@@ -328,11 +335,26 @@ class Cdac:
         for column in range(COLUMNS):
             x = self.cx(column)
             if column in MIXED_TRACKS:
-                self.draw_mixed_column(column)
-                continue
-            island_y = self.cy(0) - PLATE + 0.46
-            self.island(x, island_y)
-            self.track(self.net(column, 0), x, island_y + 0.15, 0.3)
+                offsets = {}
+                for key, offset in MIXED_TRACKS[column].items():
+                    offsets["bot%s" % key] = offset
+            else:
+                nets = sorted({self.net(column, row) for row in range(ROWS)})
+                offsets = {net: 0.42 * (k - (len(nets) - 1) / 2) for k, net in enumerate(nets)}
+            width = 0.2 if len(offsets) > 1 else 0.3
+            tops = {}
+            for row in range(-1, ROWS):
+                if (column, row) == (15, -1):
+                    net = "boto"
+                elif row < 0:
+                    continue
+                else:
+                    net = self.net(column, row)
+                island_y = self.cy(row) - PLATE + 0.46
+                self.island(x + offsets[net], island_y)
+                tops[net] = island_y
+            for net, top in tops.items():
+                self.track(net, x + offsets[net], top + 0.15, width)
 
     def island(self, x, y):
         self.pen.box("Metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -344,41 +366,21 @@ class Cdac:
         self.taps.setdefault(net, []).append((x, top, width))
         self.column_tracks.append((x, width))
 
-    def draw_mixed_column(self, column):
-        pen = self.pen
-        x = self.cx(column)
-        tops = {}
-        for row in range(-1, ROWS):
-            if (column, row) == (15, -1):
-                net = "boto"
-            elif row < 0:
-                continue
-            else:
-                net = self.net(column, row)
-                if row > 0 and net == self.net(column, row - 1):
-                    continue
-            key = net[3:]
-            key = int(key) if key.isdigit() else key
-            track_x = x + MIXED_TRACKS[column][key]
-            island_y = self.cy(row) - PLATE + 0.46
-            self.island(track_x, island_y)
-            tops[net] = (track_x, island_y)
-        for net, (track_x, top) in tops.items():
-            self.track(net, track_x, top + 0.15, 0.2)
-
     # SHIELD
+    # A Metal4 vss mesh under every gap between plates, tied to the ring's Metal5 at its
+    # ends, keeps the tracks under the plates out of the top plate's sight.
     def draw_shield(self):
-        """A Metal4 vss mesh over the gaps of the two mixed columns, whose tracks run under
-        the plates; the mesh ties to the ring's Metal5 under ring row 32."""
         pen = self.pen
-        left, right = self.cx(15) - PITCH / 2 - 0.1, self.cx(16) + PITCH / 2 + 0.1
+        left, right = self.cx(-1), self.cx(COLUMNS)
         for row in range(-1, ROWS):
             gap = self.cy(row) + PLATE + 0.15
-            pen.box("Metal4", left, gap - 0.18, right, gap + 0.18)
-        top = self.cy(ROWS) - 1.0
-        for x in (self.cx(15) - PITCH / 2, self.cx(15) + PITCH / 2, self.cx(16) + PITCH / 2):
-            pen.box("Metal4", x - 0.1, self.cy(-1) + PLATE - 0.03, x + 0.1, top)
-            pen.square("Via4", x, top - 0.3, 0.19)
+            pen.box("Metal4", left - 0.4, gap - 0.18, right + 0.4, gap + 0.18)
+            pen.square("Via4", left, gap, 0.19)
+        low, high = self.cy(-1) + PLATE - 0.03, self.cy(ROWS) - 1.0
+        for column in range(-1, COLUMNS):
+            x = (self.cx(column) + self.cx(column + 1)) / 2
+            pen.box("Metal4", x - 0.1, low, x + 0.1, high)
+            pen.square("Via4", x, high - 0.3, 0.19)
 
     # DUMMY RING
     def draw_ring(self):
@@ -392,8 +394,9 @@ class Cdac:
                     continue
                 x, y = self.cx(column), self.cy(row)
                 if step_c:
-                    pen.box("Metal5", x + PLATE, y - PLATE, x + PITCH - PLATE, y + PLATE)
-                    pen.square("TopVia1", x + PITCH / 2, y, 0.42)
+                    next_x = self.cx(column + 1)
+                    pen.box("Metal5", x + PLATE, y - PLATE, next_x - PLATE, y + PLATE)
+                    pen.square("TopVia1", (x + next_x) / 2, y, 0.42)
                 else:
                     pen.box("Metal5", x - PLATE, y + PLATE, x + PLATE, y + PITCH - PLATE)
                     pen.square("TopVia1", x, y + PITCH / 2, 0.42)
