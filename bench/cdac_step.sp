@@ -1,10 +1,11 @@
 cdac_step: mid-scale step of one DAC array on its own top plate, ideal phases and bits
 
 * The array samples vcm with its top plate at vref, then holds the codes 0, 1023, 0, 511,
-* 512 and 511 for 15 ns each. Each pair of readings about a middle one cancels a linear
-* drift of the floating top plate.
+* 512 and 511 for 40 ns each, so the readings hold the static weights (at ss, bit 8 is still
+* 0.9 mV short of vref 14.5 ns after it rises as bit 9 falls). Each pair of readings about a
+* middle one cancels a linear drift of the floating top plate.
 
-.param tw=15n
+.param tw=40n
 .param t0=25n
 
 * SUPPLY AND REFERENCE
@@ -44,7 +45,7 @@ cload top vss 150f
 * The readings in .control follow from t0 and tw.
 .control
 save top
-tran 50p 115n
+tran 50p 265n
 
 let mark = -1e30
 let v0a = mark
@@ -53,12 +54,12 @@ let v0b = mark
 let v511a = mark
 let v512 = mark
 let v511b = mark
-meas tran v0a find v(top) at=39.5n
-meas tran v1023 find v(top) at=54.5n
-meas tran v0b find v(top) at=69.5n
-meas tran v511a find v(top) at=84.5n
-meas tran v512 find v(top) at=99.5n
-meas tran v511b find v(top) at=114.5n
+meas tran v0a find v(top) at=64.5n
+meas tran v1023 find v(top) at=104.5n
+meas tran v0b find v(top) at=144.5n
+meas tran v511a find v(top) at=184.5n
+meas tran v512 find v(top) at=224.5n
+meas tran v511b find v(top) at=264.5n
 
 * The LSB is the end-point step, full scale over 1023 codes.
 if (v0a > mark) & (v1023 > mark) & (v0b > mark) & (v511a > mark) & (v512 > mark) & (v511b > mark)
