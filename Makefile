@@ -39,25 +39,18 @@ powerup: rtl layout
 	signoff sim signoff/nsadc.toml conv_dc --corner ss_1p08V_m20C --samples 0 --at tramp=1e-6 --out build/powerup
 	@grep -h "codes\|error_lsb" build/powerup/spec/conv_dc/ss_1p08V_m20C_tramp_1e-06/command.log
 
-# DRAWN CORE
-layout: build/layout/core.gds build/layout/booster.gds build/layout/decap.gds
+# DRAWN LEAVES
+LEAVES := core cdac booster decap
 
-build/layout/core.gds: layout/core.py
+layout: $(LEAVES:%=build/layout/%.gds)
+
+# The leaves share the core script's drawing helpers.
+build/layout/%.gds: layout/%.py layout/core.py
 	mkdir -p build/layout
 	# The kit's PCell library writes and reads one fixed file in /tmp, so two layout builds at
 	# once (parallel fault builds) can break each other. The lock runs them one at a time.
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
-		klayout -zz -r layout/core.py
-
-build/layout/booster.gds: layout/booster.py layout/core.py
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
-		klayout -zz -r layout/booster.py
-
-build/layout/decap.gds: layout/decap.py layout/core.py
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
-		klayout -zz -r layout/decap.py
+		klayout -zz -r layout/$*.py
 
 # ROUTED LOGIC
 # The flow starts afresh whenever the logic or its configuration changes.
