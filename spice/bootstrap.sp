@@ -13,9 +13,6 @@ xs2p s2b samp2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 xcb bp bn cap_cmim w=23u l=23u
 xcharge vdd vg bp bp sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbot bn s2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* estimated wire load
-cwbp bp vss 3f
-cwbn bn vss 3f
 
 * GATE SWITCH
 * x follows bn while samp1 is high, so xtop sees about vdd across gate and source. xtop lifts
