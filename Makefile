@@ -49,6 +49,14 @@ build/layout/core.gds: layout/core.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
 		klayout -zz -r layout/core.py
 
+# DRAWN BOOTSTRAP
+layout: build/layout/bootstrap.gds
+
+build/layout/bootstrap.gds: layout/bootstrap.py layout/core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/sg13g2_pcell.lock \
+		klayout -zz -r layout/bootstrap.py
+
 # ROUTED LOGIC
 # The flow starts afresh whenever the logic or its configuration changes.
 FLOW_RESULT := build/flow/results/ihp-sg13g2/sar_logic/base/6_final.odb
