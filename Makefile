@@ -40,7 +40,7 @@ powerup: rtl layout
 	@grep -h "codes\|error_lsb" build/powerup/spec/conv_dc/ss_1p08V_m20C_tramp_1e-06/command.log
 
 # DRAWN LEAVES
-LEAVES := core cdac booster decap
+LEAVES := core cdac bootstrap booster decap
 
 layout: $(LEAVES:%=build/layout/%.gds)
 
