@@ -34,8 +34,9 @@ xgb gb z vg bp sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68
 xzup z vg vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xzdn z samp2 bn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * z floats once samp2 falls, and the falling gb and vg drag it through xgb's gate until xzup
-* catches it. Alone it dips to -0.44 V at ss, 1.32 V, which puts 1.76 V across xzup. With
-* 14 fF on it, z stays above 0.09 V.
+* catches it. On the schematic alone it dips to -0.44 V at ss, 1.32 V, which puts 1.76 V
+* across xzup, and 14 fF holds it above 0.09 V. The drawn cell adds about 10 fF of wiring on z,
+* routed beside nets that rise on release, and holds it above 0.19 V.
 xcz z vss cap_cmim w=3u l=3u
 
 * gb pull-down, weak against xgb so that gb follows vg down on release
