@@ -21,7 +21,13 @@ PLATE = 1.6             # half width of a unit's Metal5 plate
 STRIP = 0.82            # half width of a TopMetal1 strip
 COLUMNS = 32
 ROWS = 32
-OFFSET_SIDE = 1.15      # offset capacitor, the smallest square the MIM rules allow
+# OFFSET PAIR
+# A quarter unit is the difference of two capacitors 1.15 um wide (MIM.a). They sit side by
+# side in the ring under their own columns' strips, so their wiring to the top plate (0.31 and
+# 0.27 fF) cancels to 0.04 fF.
+OFFSET_SIDE = 1.15
+OFFSET_LENGTH = 2.025
+OFFSETS = {15: ("boto", OFFSET_SIDE), 16: ("botw", OFFSET_LENGTH)}   # column of ring row -1
 # The strips of columns 0 and 31 reach 0.75 um further toward the ring over their own plates.
 # An inner plate also takes fringe from its neighbour's strip, which the ring's vss strip does
 # not give, and without it bit 9 lacked 2.1 fF in the extraction (mid-scale step 0.66 LSB).
@@ -36,7 +42,7 @@ MIXED = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4, 0]
 # Tracks under the two mixed columns, as offsets from the column centre
 MIXED_TRACKS = {
     15: {"o": -1.47, 4: -1.05, 3: -0.63, 2: -0.21, 1: 0.21, 0: 0.63, 5: 1.05},
-    16: {4: -1.05, 3: -0.63, 2: -0.21, 1: 0.21, "d": 0.63, 5: 1.05},
+    16: {4: -1.05, 3: -0.63, 2: -0.21, 1: 0.21, "d": 0.63, 5: 1.05, "w": 1.47},
 }
 
 # DRIVER ZONE HEIGHTS
@@ -55,8 +61,8 @@ GLOBAL_TRACKS = {("nsd", "vin"): "vin", ("ngate", "vg"): "vg", ("ngate", "sampb_
                  ("ngate", "samp_n"): "samp", ("pgate", "samp_p"): "samp",
                  ("pgate", "sampb_p"): "sampb", ("psd", "vref"): "vref"}
 BUS_BOTTOM = 27.4
-BUS_ORDER = ["boto", "botd", "bot0", "bot1", "bot2", "bot3", "bot4", "bot5", "bot6", "bot7",
-             "bot8", "bot9"]
+BUS_ORDER = ["boto", "botw", "botd", "bot0", "bot1", "bot2", "bot3", "bot4", "bot5", "bot6",
+             "bot7", "bot8", "bot9"]
 BUS_WIDTH = {"bot9": 0.8, "bot8": 0.6}
 
 
@@ -219,25 +225,26 @@ def bit_slice(bit, sizes):
     return nmos, pmos_row, slots, risers
 
 
-def offset_slice():
+def offset_slice(suffix):
+    bot, pu, d = "bot" + suffix, "pu" + suffix, "d" + suffix
     nmos = [
-        Mos("nmos", 0.3, 1, ["boto", "vss"], ["puo"]),
-        Mos("nmos", 0.6, 2, ["puo", None, "vss"], ["do", "sampb"]),
+        Mos("nmos", 0.3, 1, [bot, "vss"], [pu]),
+        Mos("nmos", 0.6, 2, [pu, None, "vss"], [d, "sampb"]),
     ]
     pmos_row = [
-        Mos("pmos", 0.5, 1, ["vref", "boto"], ["puo"]),
-        Mos("pmos", 0.6, 2, ["vdd", "puo", "vdd"], ["do", "sampb"]),
+        Mos("pmos", 0.5, 1, ["vref", bot], [pu]),
+        Mos("pmos", 0.6, 2, ["vdd", pu, "vdd"], [d, "sampb"]),
     ]
     slots = {
-        "nsd": {"boto": "A", "puo": "B"},
-        "ngate": {"puo": "L1", "do": "dn", "sampb": "sampb_n"},
-        "pgate": {"sampb": "sampb_p", "do": "dp", "puo": "puc"},
-        "psd": {"vref": "vref", "boto": "A", "puo": "B"},
+        "nsd": {bot: "A", pu: "B"},
+        "ngate": {pu: "L1", d: "dn", "sampb": "sampb_n"},
+        "pgate": {"sampb": "sampb_p", d: "dp", pu: "puc"},
+        "psd": {"vref": "vref", bot: "A", pu: "B"},
     }
     risers = [
-        ("boto", [("nsd", "boto"), ("psd", "boto")], "bus"),
-        ("puo", [("nsd", "puo"), ("psd", "puo"), ("ngate", "puo"), ("pgate", "puo")], None),
-        ("do", [("ngate", "do"), ("pgate", "do")], "pin"),
+        (bot, [("nsd", bot), ("psd", bot)], "bus"),
+        (pu, [("nsd", pu), ("psd", pu), ("ngate", pu), ("pgate", pu)], None),
+        (d, [("ngate", d), ("pgate", d)], "pin"),
     ]
     return nmos, pmos_row, slots, risers
 
@@ -308,19 +315,20 @@ class Cdac:
         for row in range(-1, ROWS + 1):
             for column in range(-1, COLUMNS + 1):
                 x, y = self.cx(column), self.cy(row)
-                if (column, row) == (15, -1):
-                    side = OFFSET_SIDE
-                    pen.pcell("cmim", x - side / 2, y - side / 2, w=um(side), l=um(side))
+                if row == -1 and column in OFFSETS:
+                    length = OFFSETS[column][1]
+                    pen.pcell("cmim", x - OFFSET_SIDE / 2, y - length / 2, w=um(OFFSET_SIDE), l=um(length))
                 else:
                     pen.pcell("cmim", x - 1.0, y - 1.0, w="2u", l="2u")
                 pen.box("Metal5", x - PLATE, y - PLATE, x + PLATE, y + PLATE)
 
         # TOP PLATE
         # One TopMetal1 strip over each column, joined by a spine over row 31, so the top
-        # plate lies over unit plates and their gaps only.
+        # plate lies over unit plates and their gaps only. The strips of columns 15 and 16
+        # reach down over the offset pair alike.
         for column in range(COLUMNS):
             x = self.cx(column)
-            low = self.cy(-1 if column == 15 else 0) - STRIP
+            low = self.cy(-1 if column in OFFSETS else 0) - STRIP
             left, right = x - STRIP, x + STRIP
             if column == 0:
                 left -= EDGE_WIDEN
@@ -344,8 +352,8 @@ class Cdac:
             width = 0.2 if len(offsets) > 1 else 0.3
             tops = {}
             for row in range(-1, ROWS):
-                if (column, row) == (15, -1):
-                    net = "boto"
+                if row == -1 and column in OFFSETS:
+                    net = OFFSETS[column][0]
                 elif row < 0:
                     continue
                 else:
@@ -387,7 +395,7 @@ class Cdac:
         pen = self.pen
         ring = [(c, -1) for c in range(-1, COLUMNS + 1)] + [(c, ROWS) for c in range(-1, COLUMNS + 1)]
         ring += [(-1, r) for r in range(ROWS)] + [(COLUMNS, r) for r in range(ROWS)]
-        ring = set(ring) - {(15, -1)}
+        ring = set(ring) - {(column, -1) for column in OFFSETS}
         for column, row in ring:
             for step_c, step_r in ((1, 0), (0, 1)):
                 if (column + step_c, row + step_r) not in ring:
@@ -407,8 +415,8 @@ class Cdac:
         pen.box("TopMetal1", left - STRIP, high - STRIP, right + STRIP, high + STRIP)
         pen.box("TopMetal1", left - STRIP, low - STRIP, left + STRIP, high + STRIP)
         pen.box("TopMetal1", right - STRIP, low - STRIP, right + STRIP, high + STRIP)
-        pen.box("TopMetal1", left - STRIP, low - STRIP, self.cx(15) - 2.5, low + STRIP)
-        pen.box("TopMetal1", self.cx(15) + 2.5, low - STRIP, right + STRIP, low + STRIP)
+        pen.box("TopMetal1", left - STRIP, low - STRIP, self.cx(min(OFFSETS)) - 2.5, low + STRIP)
+        pen.box("TopMetal1", self.cx(max(OFFSETS)) + 2.5, low - STRIP, right + STRIP, low + STRIP)
 
     # DRIVERS
     def draw_drivers(self):
@@ -417,7 +425,7 @@ class Cdac:
         slices = [inverter_slice()]
         slices += [bit_slice(bit, BIT_SIZES.get(bit, SMALL)) for bit in range(9, -1, -1)]
         slices.append(bit_slice("d", SMALL))
-        slices.append(offset_slice())
+        slices += [offset_slice("o"), offset_slice("w")]
 
         # bus risers may not land on a column track
         blocked = [(x - width / 2 - 0.5, x + width / 2 + 0.5) for x, width in self.column_tracks]
