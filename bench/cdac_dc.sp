@@ -73,8 +73,8 @@ xinv0 dn0 d0 vdd vss sg13g2_inv_1
 xbootp vinp samp1 samp2 vgp vdd vss bootstrap
 xbootn vinn samp1 samp2 vgn vdd vss bootstrap
 xtps tps vgtop vref vdd vss booster
-xcdacp topp vinp vgp vgtop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss vss samp vref vdd vss cdac
-xcdacn topn vinn vgn vgtop dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vdd samp vref vdd vss cdac
+xcdacp topp vinp vgp vgtop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss vdd vss samp vref vdd vss cdac
+xcdacn topn vinn vgn vgtop dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss vdd samp vref vdd vss cdac
 
 * CORE
 * The comparator clock and the integrator switches stay low, so the top plates see the main
@@ -108,7 +108,7 @@ meas tran v513 find vdiff at=242.8n
 meas tran w512 find vdiff at=399.05n
 meas tran wstep find vdiff at=430.3n
 
-* The offset capacitor puts +0.17 LSB here. With both dummies alike it reads -0.33 or +0.67.
+* The offset pair puts +0.125 LSB here. With both dummies alike it reads -0.375 or +0.625.
 if (v512 > mark) & (v511 > mark) & (v513 > mark)
   let step = (v511 - v513)/2
   let offset_lsb = v512/step

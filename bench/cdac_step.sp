@@ -37,8 +37,8 @@ vlow low_src 0 pwl(0 0 {t0 + tw} 0 {t0 + tw + 0.5n} {vdd} {t0 + 2*tw} {vdd} {t0 
 rlow low_src low 50
 
 * DUT
-* The p side's dummy and offset capacitor stay at vss, as in the converter.
-xcdac top vin vg vgtop d9 low low low low low low low low low vss vss samp vref vdd vss cdac
+* The dummy and the offset pair are set as on the converter's p side.
+xcdac top vin vg vgtop d9 low low low low low low low low low vss vdd vss samp vref vdd vss cdac
 * about the gate of one side of the comparator's main pair (36 um by 0.5 um)
 cload top vss 150f
 

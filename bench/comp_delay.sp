@@ -9,10 +9,10 @@ comp_delay: comparator decision time for a 0.5 mV main input, core driven by bot
 .param tb={ta + 7*tclk}
 .param lsb={2*vref/1024}
 .param vmain=0.5m
-* The offset capacitor adds 0.172 LSB to the effective input, so the sampled input is moved
+* The offset pair adds 0.125 LSB to the effective input, so the sampled input is moved
 * by the same amount. The top plates then carry about 0.48 mV, slightly less than vmain
 * because of their parasitics, and the deck prints that value.
-.param voffset={-0.172*lsb}
+.param voffset={-0.125*lsb}
 
 * SUPPLY AND REFERENCE
 vvdd vdd_src 0 {vdd}
@@ -77,8 +77,8 @@ rdn6 dn6_src dn6 50
 xbootp vinp samp1 samp2 vgp vdd vss bootstrap
 xbootn vinn samp1 samp2 vgn vdd vss bootstrap
 xtps tps vgtop vref vdd vss booster
-xcdacp topp vinp vgp vgtop d9 d8 vss d6 vss vss vss vss vss vss vss vss samp vref vdd vss cdac
-xcdacn topn vinn vgn vgtop dn9 dn8 vdd dn6 vdd vdd vdd vdd vdd vdd vdd vdd samp vref vdd vss cdac
+xcdacp topp vinp vgp vgtop d9 d8 vss d6 vss vss vss vss vss vss vss vdd vss samp vref vdd vss cdac
+xcdacn topn vinn vgn vgtop dn9 dn8 vdd dn6 vdd vdd vdd vdd vdd vdd vdd vss vdd samp vref vdd vss cdac
 
 * CORE
 * C2 and C3 start at the preset level, since rst is high through the operating point. rst

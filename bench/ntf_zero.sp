@@ -1,7 +1,7 @@
 ntf_zero: noise-transfer zero and C3 hold of the integrator, driven by both DAC arrays
 
 * Conversion 0 leaves a residue of 64 LSB (D = 448) and the later ones only the constant
-* offset set by the offset capacitor (D = 512). Successive differences of C3 after each ns1
+* offset set by the offset pair (D = 512). Successive differences of C3 after each ns1
 * cancel that offset. Conversion 4 has no ns1, so C3 holds over a whole conversion. The
 * comparator clock stays low, since only the integrator's phases matter here.
 
@@ -71,8 +71,8 @@ rdn8 dn8_src dn8 50
 * DAC ARRAYS
 xbootp vinp samp1 samp2 vgp vdd vss bootstrap
 xbootn vinn samp1 samp2 vgn vdd vss bootstrap
-xcdacp topp vinp vgp vgtop d9 d8 d8 d8 vss vss vss vss vss vss vss vss samp vref vdd vss cdac
-xcdacn topn vinn vgn vgtop dn9 dn8 dn8 dn8 vdd vdd vdd vdd vdd vdd vdd vdd samp vref vdd vss cdac
+xcdacp topp vinp vgp vgtop d9 d8 d8 d8 vss vss vss vss vss vss vss vdd vss samp vref vdd vss cdac
+xcdacn topn vinn vgn vgtop dn9 dn8 dn8 dn8 vdd vdd vdd vdd vdd vdd vdd vss vdd samp vref vdd vss cdac
 
 * BOOSTERS
 xbtps tps vgtop vref vdd vss booster

@@ -73,8 +73,8 @@ xinv0 dn0 d0 vdd vss sg13g2_inv_1
 xbootp vinp samp1 samp2 vgp vdd vss bootstrap
 xbootn vinn samp1 samp2 vgn vdd vss bootstrap
 xtps tps vgtop vref vdd vss booster
-xcdacp topp vinp vgp vgtop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss vss samp vref vdd vss cdac
-xcdacn topn vinn vgn vgtop dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vdd samp vref vdd vss cdac
+xcdacp topp vinp vgp vgtop d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss vdd vss samp vref vdd vss cdac
+xcdacn topn vinn vgn vgtop dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd vss vdd samp vref vdd vss cdac
 
 * CORE
 * clkc and the integrator switches stay low. rst presets C2 and C3 through the operating

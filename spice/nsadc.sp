@@ -115,10 +115,11 @@ xbsn vinn samp1 samp2 vgn vdd vss bootstrap
 xbtps tps vgtop vref vdd vss booster
 
 * DAC ARRAYS
-* The p-side dummy sits at vss and the n-side dummy at vref; only the n-side offset
-* capacitor moves, which lowers every threshold by 0.17 LSB.
-xcdacp topp vinp vgp vgtop d9p d8p d7p d6p d5p d4p d3p d2p d1p d0p vss vss samp vref vdd vss cdac
-xcdacn topn vinn vgn vgtop d9n d8n d7n d6n d5n d4n d3n d2n d1n d0n vdd vdd samp vref vdd vss cdac
+* The p-side dummy sits at vss and the n-side dummy at vref. Each side switches one capacitor
+* of the offset pair, the p side its small one and the n side its wide one, so the n side
+* gains a quarter unit and every threshold falls by 0.125 LSB.
+xcdacp topp vinp vgp vgtop d9p d8p d7p d6p d5p d4p d3p d2p d1p d0p vss vdd vss samp vref vdd vss cdac
+xcdacn topn vinn vgn vgtop d9n d8n d7n d6n d5n d4n d3n d2n d1n d0n vdd vss vdd samp vref vdd vss cdac
 
 * INTEGRATOR SWITCH BOOSTERS
 xbns0 ns0 vg0 vref vdd vss booster

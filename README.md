@@ -263,7 +263,7 @@ netlist (241 devices with the pairs one device a finger, and 333 wiring capacito
 |---|---|---|
 | bootstrap | vin samp1 samp2 vg vdd vss | constant-Vgs gate generator of one side's sampling switches; samp1 takes the gate to about vdd, samp2 boosts it to about vin + 0.92 vdd |
 | booster | phi vg vref vdd vss | gate booster for switches on mid-rail nodes, about vref + 0.93 vdd when on, vss when idle |
-| cdac | top vin vg vgtop d9..d0 dd do samp vref vdd vss | one side's array of 1024 units with its bit drivers, sampling switches, top-plate reset switch, dummy and quarter-unit offset capacitor |
+| cdac | top vin vg vgtop d9..d0 dd do dw samp vref vdd vss | one side's array of 1024 units with its bit drivers, sampling switches, top-plate reset switch, dummy and offset pair (two capacitors a quarter unit apart) |
 | comparator | inp inn intp intn clkc outp outn vdd vss | integrating preamplifier with the main pair and a 4x integrator pair on separate tails, StrongARM latch, SR latch |
 | integrator | topp topn intp intn vg0 vg1 vgc rst vref vdd vss | C2 (two units a side) and C3 (six units a side), the ns0, ns1 and C2-clear switches, and the reset-only preset divider |
 | core (drawn) | topp topn clkc outp outn vg0 vg1 vgc rst intp intn vref vdd vss | the comparator and the integrator, drawn as one cell |
