@@ -24,10 +24,13 @@ ROWS = 32
 # OFFSET PAIR
 # A quarter unit is the difference of two capacitors 1.15 um wide (MIM.a). They sit side by
 # side in the ring under their own columns' strips, so their wiring to the top plate (0.31 and
-# 0.27 fF) cancels to 0.04 fF.
+# 0.27 fF) cancels to 0.04 fF. A strip reaching down to the ring adds about 0.05 fF of fringe
+# to the unit in row 0 above it, so the wide one is in column 14, where that unit is bit 9's.
+# In column 16 it fell on bit 5 and took 0.01 LSB from the mid-scale step.
 OFFSET_SIDE = 1.15
 OFFSET_LENGTH = 2.025
-OFFSETS = {15: ("boto", OFFSET_SIDE), 16: ("botw", OFFSET_LENGTH)}   # column of ring row -1
+OFFSETS = {14: ("botw", OFFSET_LENGTH), 15: ("boto", OFFSET_SIDE)}   # column of ring row -1
+OFFSET_TRACK = -1.47    # from the column centre
 # The strips of columns 0 and 31 reach 0.75 um further toward the ring over their own plates.
 # An inner plate also takes fringe from its neighbour's strip, which the ring's vss strip does
 # not give, and without it bit 9 lacked 2.1 fF in the extraction (mid-scale step 0.66 LSB).
@@ -41,8 +44,8 @@ MIXED = [4, 3, 4, 2, 4, 3, 4, 1, 4, 3, 4, 2, 4, 3, 4, 0]
 
 # Tracks under the two mixed columns, as offsets from the column centre
 MIXED_TRACKS = {
-    15: {"o": -1.47, 4: -1.05, 3: -0.63, 2: -0.21, 1: 0.21, 0: 0.63, 5: 1.05},
-    16: {4: -1.05, 3: -0.63, 2: -0.21, 1: 0.21, "d": 0.63, 5: 1.05, "w": 1.47},
+    15: {4: -1.05, 3: -0.63, 2: -0.21, 1: 0.21, 0: 0.63, 5: 1.05},
+    16: {4: -1.05, 3: -0.63, 2: -0.21, 1: 0.21, "d": 0.63, 5: 1.05},
 }
 
 # DRIVER ZONE HEIGHTS
@@ -350,6 +353,8 @@ class Cdac:
                 nets = sorted({self.net(column, row) for row in range(ROWS)})
                 offsets = {net: 0.42 * (k - (len(nets) - 1) / 2) for k, net in enumerate(nets)}
             width = 0.2 if len(offsets) > 1 else 0.3
+            if column in OFFSETS:
+                offsets[OFFSETS[column][0]] = OFFSET_TRACK
             tops = {}
             for row in range(-1, ROWS):
                 if row == -1 and column in OFFSETS:
