@@ -539,7 +539,7 @@ broken model plays the transistors against the nominal integrator:
      - 0.000
      - not caught
    * - b = 0.5
-     - 0.252
+     - 0.250
      - caught
    * - C3 retention 0.9
      - 0.127

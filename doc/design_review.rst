@@ -337,7 +337,7 @@ DAC arrays, bootstraps and boosters, and stand in signoff/pending until then.
        command bench. The c3_agreement row compares C3's difference held after
        ns1 with the model's integrator state on the same input and codes,
        through g, against the rms kT/C that the state carries (0.08 LSB).
-     - c3_agreement at every corner. From the model, b = 0.5 reads 0.252 LSB
+     - c3_agreement at every corner. From the model, b = 0.5 reads 0.250 LSB
        and a retention of 0.9 reads 0.127 LSB. g = 1 reads 0 because g does
        not enter the states of a given code sequence. g is held by
        comparator_weight through the core's ports and by loop_stability, and

@@ -8,7 +8,7 @@ BITS = 10
 BOLTZMANN = 1.380649e-23
 UNIT_CAP = 6.3e-15            # 2 um x 2 um cap_cmim with its perimeter
 ARRAY_UNITS = 2 ** BITS       # 512 down to 1, and the dummy
-OFFSET_UNITS = 0.25           # quarter-unit offset capacitor, one side switched
+OFFSET_UNITS = 0.247          # offset pair's difference, from cdac_offset (0.1236 LSB) on the drawn DAC at tt
 COMMON_MODE = 0.6             # V, input common mode
 NOISE_SOURCES = ("sampling", "c2", "c3", "comparator")
 
@@ -17,7 +17,9 @@ NOISE_SOURCES = ("sampling", "c2", "c3", "comparator")
 # of 1 % over the square root of the area in um^2.
 CMIM_MISMATCH = 0.01
 DAC_UNIT_AREA = 4.0
-OFFSET_CAP_AREA = 0.974 ** 2
+# The pair's difference (1.15 um x 2.025 um less 1.15 um x 1.15 um) spreads as a single
+# capacitor of this area would.
+OFFSET_CAP_AREA = 0.25
 LOOP_UNIT_AREA = 27.43 ** 2
 C2_UNITS = 2
 C3_UNITS = 6

@@ -327,7 +327,7 @@ def test_c3_limit_is_the_state_noise_at_the_coolest_corner():
 # codes, and this figure cannot see it.
 @pytest.mark.parametrize("change, expected, caught", [
     ({"g": 1.0}, 0.0, False),
-    ({"b": 0.5}, 0.252, True),
+    ({"b": 0.5}, 0.250, True),
     ({"retention": 0.9}, 0.127, True),
 ])
 def test_broken_loops_against_the_c3_limit(change, expected, caught):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import measure  # noqa: E402
 from model import model_bench as bench  # noqa: E402
-from model.nsadc import (Parameters, draw_mismatch, ideal_code, ideal_parameters,  # noqa: E402
+from model.nsadc import (OFFSET_UNITS, Parameters, draw_mismatch, ideal_code, ideal_parameters,  # noqa: E402
                          lsb, mid_step_lsb, noise_sigmas, pole, simulate)
 
 VREF = 0.8
@@ -50,9 +50,9 @@ def test_code_error_follows_the_noise_transfer(p, b, g):
     output = record.codes - ideal_code(record.vin, VREF)
     q = pole(p, b, g)
 
-    # y_n - q y_(n-1) = -e_n + p e_(n-1), plus the offset capacitor's 0.125 (1 - q) LSB
+    # y_n - q y_(n-1) = -e_n + p e_(n-1), plus the offset pair's share (1 - q)
     residual = output[1:] - q * output[:-1] + record.e[1:] - p * record.e[:-1]
-    assert np.allclose(residual, 0.125 * (1 - q), atol=1e-9)
+    assert np.allclose(residual, OFFSET_UNITS / 2 * (1 - q), atol=1e-9)
     assert fitted_loop(params) == (pytest.approx(p, abs=0.02), pytest.approx(q, abs=0.02))
 
 
@@ -105,7 +105,7 @@ def dc_error_span(params):
 
 def offset_applied(times):
     params = ideal_parameters()
-    return dataclasses.replace(params, dac_zero=params.dac_zero + (times - 1) * 0.125 * params.bit_step[0])
+    return dataclasses.replace(params, dac_zero=params.dac_zero + (times - 1) * OFFSET_UNITS / 2 * params.bit_step[0])
 
 
 def centred(span):
