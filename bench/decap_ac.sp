@@ -6,7 +6,7 @@ xdut top 0 decap
 .control
 ac lin 1 32meg 32meg
 
-* The source current leaves the top plate, so the cell's admittance is -i(vtop).
+* The source current leaves the top terminal, so the cell's admittance is -i(vtop).
 let y = -i(vtop)
 let c_pf = 1e12*imag(y)/(2*pi*32e6)
 let esr_ohm = real(1/y)
