@@ -84,6 +84,44 @@ together.
      - code and valid registered (the code register's clock is enabled in
        this cycle only); drivers off at the falling edge
 
+Driving the reference and the input
+-----------------------------------
+
+vref feeds the DAC drivers, the top-plate reset and the C2/C3 preset. Two
+decoupling cells hold it on chip, 12.3 pF at tt and at least 11.1 pF at every
+corner, and supply the charge of each trial (VREF_CHARGE). Each cell carries
+29 ohm of silicided poly in series with its capacitor, which damps the
+resonance of the bond wire with the on-chip capacitance to a Q near 1, so
+the reference settles within a few ns after the MSB trial. The reference source
+must stay within these bounds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - quantity
+     - allowed
+   * - source resistance up to 1 MHz
+     - at most 10 ohm
+   * - capacitance at the package pin
+     - at least 100 nF
+   * - bond wire and package inductance
+     - at most 2 nH
+
+The conversion benches (conv_dc, conv_levels and the tone record) drive vref
+through exactly this worst source, with 0.1 ohm in the bond wire.
+
+Each input samples onto its own DAC array through the bootstrapped switches:
+1024 units of 6.3 fF and 1.44 pF of bottom-plate wiring, 7.9 pF a side
+(extracted). The array tracks the input for 2.5 clock periods (78 ns at
+32 MHz), from the start of cycle 0 to the top-plate switches opening at the
+falling edge of cycle 2. Over that time the source, at most 500 ohm a side with
+at least 1 pF at the pin, and the sampling switch (at most 660 ohm, the
+sampling_switch_ron row of signoff/bootstrap.toml) must settle the array to
+within half an LSB of full scale. At the start of tracking each bottom plate
+still holds the previous code's level (vss or vref), so the source sees a
+charge step of up to 6.5 pC a side, which its own 1 pF and the array share.
+
 Performance
 -----------
 

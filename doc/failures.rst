@@ -376,3 +376,88 @@ stays in the pending list at 0.0902 LSB after the three attempts: C3 at the
 decisions, C3 held, and a C2 term read by a block deck. Meeting it needs a
 block deck that reproduces the conversion's charge on C2, or a switch that
 leaves less of it.
+
+Bootstrap node z below vss at the top of the supply
+---------------------------------------------------
+
+With slow or typical devices at 1.32 V, node z of the bootstrap dipped to
+-0.44 V on release and put 1.762 V across xzup (ss, -20 C) against the kit's
+1.65 V. z floats once samp2 falls, and the falling gb and vg pulled it down
+through xgb's gate until xzup turned on. No configuration had run slow devices at
+1.32 V. A 3 um square capacitor (14 fF) from z to vss now holds z above 0.09 V
+on the schematic, and the worst pair at ss, 1.32 V is xvgc's drain to source at
+1.635 V. In the drawn cell z also carries about 10 fF of its own wiring, routed
+between nets that rise on release, and the worst pair falls to 1.568 V. A first
+routing ran z's riser between those of gb and vg, which fall on release, and
+coupled 3.4 fF from them. Removing the capacitor no longer breaks the limit in
+the drawn cell (1.562 V), so the planted fault shorts it instead.
+
+Ideal wire loads refused by LVS
+-------------------------------
+
+The leaves' schematics carried estimated wire loads as plain capacitors, which
+a drawn cell cannot hold, and LVS refused them. Each leaf lost them when it was
+drawn, and its extraction now supplies the wiring.
+
+Offset capacitor below the MIM rules
+------------------------------------
+
+The quarter-unit offset capacitor was a 0.974 um square. The kit asks for
+1.14 um of width and 1.30 um^2 of area, so the smallest legal square is
+1.15 um, a third of a unit, and it moved the DC offset from +0.125 to +0.195 LSB
+(extracted). The model then showed the 8-code error spanning -0.06 to
++0.20 LSB instead of +-0.135 LSB, so the offset no longer centred the DC error.
+Each array now carries a pair, a 1.15 um square and a 1.15 um by 2.025 um
+rectangle, placed side by side. The p side switches the square and the n side
+the rectangle, so the difference, a quarter unit, sets the offset, and the pair's
+own coupling to the top plate cancels within 0.04 fF. cdac_offset reads 0.124,
+0.119 and 0.124 LSB extracted at tt, ss and ff.
+
+Mid-scale step of the first drawn array
+---------------------------------------
+
+The first extraction of the DAC read a mid-scale step of 0.74 LSB. The two
+edge columns, all bit 9, missed the fringe that an inner plate gets from its
+neighbour's top-plate strip (2.1 fF on bit 9), and units joined on one Metal5
+strip coupled 0.02 fF more than single units. Every unit now has its own plate
+and via, a Metal4 vss mesh runs under every gap, the outer strips are 0.75 um
+wider and the dummy ring sits 0.6 um further out. The step reads 0.987 LSB at tt
+with the offset pair in place. The edge widening follows Magic's fringe model,
+not a measurement.
+
+A unit swap that LVS did not see
+--------------------------------
+
+With one strip for each bit in the schematic, LVS merged the drawn units and
+passed a layout with one unit of bit 8 wired to bit 7, since the sizes were off
+by only 0.4 % and 0.8 %. The schematic now lists the 1024 units, and LVS refuses
+the swap (area 1020 against 1024). Each unit then takes its own mismatch draw,
+with the same sigma for each bit.
+
+Decoupling capacitance at ff
+----------------------------
+
+A 60 um MIM square gives 4.88 pF at ff, where the kit takes 10 % off the MIM
+capacitance, against the 5.4 pF that the reference's settling was studied with.
+The decoupling cell is a 64 um square, at least 5.55 pF at every corner.
+
+Bond-wire ringing in the conversion transient
+---------------------------------------------
+
+With vref driven through the datasheet's worst source (10 ohm behind 100 nF
+and a 2 nH bond wire), reset and two conversions took 920 s of CPU against
+343 s with the ideal 10 ohm source, on 3.7 times the time points. The 100 nF
+shorts the 10 ohm at the resonance of the bond wire with the on-chip
+decoupling, near 1 GHz, so it rang after every DAC edge. 14 ohm in series with
+the decoupling gives a Q near 1 and brought the same run back to 334 s. Each
+decoupling cell now holds 29 ohm of rsil in series with its capacitor.
+
+DRC of the drawn leaves
+-----------------------
+
+The first drawings broke M3.b beside the booster's vss rail (a 0.4 um Metal3
+pad 0.20 um from it), NBL.a where a tap's buried layer met the N-well's own
+inside the DAC, M1.d on the inner nodes of short via stacks, and V4.b under the
+DAC's right ring column, where mesh and strap vias met. The booster's channel
+moved up 0.1 um, the taps sit 1.24 um inside their wells, the stacks carry
+0.35 um stubs, and the duplicate mesh vias are gone.
