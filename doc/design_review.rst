@@ -289,8 +289,8 @@ Review of the specification as built
 With every row met, the built converter was read again three ways: the
 circuits, the model with its measurements, and the macro as an integrator would
 use it. The findings are about checks that could not fail, and about what an
-integrator needs from the datasheet. V5, V9 and V10 belong to the drawing of the
-DAC arrays, bootstraps and boosters, and stand in signoff/pending until then.
+integrator needs from the datasheet. V5, V9 and V10 were closed with the drawing
+of the DAC arrays, bootstraps and boosters.
 
 .. list-table::
    :header-rows: 1
@@ -357,10 +357,14 @@ DAC arrays, bootstraps and boosters, and stand in signoff/pending until then.
    * - V5
      - device_stress reads 1.762 V at ss, 1.32 V, -20 C and 1.685 V at tt,
        1.32 V, -20 C (vin 1.0 V) against 1.65 V.
-     - The bootstrap's release is to be mended with the drawn blocks, and the
-       row then runs over the supply range at every corner.
-     - device_stress with vdd at 1.08 and 1.32 V, still to come.
-     - open (pending device_stress_supply_range)
+     - Node z of the bootstrap dipped to -0.44 V on release. A 14 fF
+       capacitor from z to vss holds it above vss, and the drawn cell adds
+       about 10 fF of its own wiring on z. The worst pair over the supply range
+       is now xvgc's drain to source, 1.568 V at ss, 1.32 V, on the drawn
+       bootstrap.
+     - device_stress with vdd at 1.08 and 1.32 V and vin at 0.2 and 1.0 V at
+       every corner, in CI. The planted fault bootstrap_z_cap_shorted fails it.
+     - closed
    * - V6
      - The comparator_offset bound of +-160 mV was 41 times the measured
        sigma, and the systematic offset had no row.
@@ -408,6 +412,10 @@ DAC arrays, bootstraps and boosters, and stand in signoff/pending until then.
    * - V10
      - The offset capacitor is a 0.974 um square, below the kit's 1.14 um
        MIM.a rule.
-     - To be built from drawable units with the drawn DAC.
-     - drc of the drawn DAC and cdac_offset, still to come.
-     - open (pending offset_capacitor_drawable)
+     - A pair of drawable capacitors, a 1.15 um square and a 1.15 um by
+       2.025 um rectangle, side by side in each array. The p side switches the
+       square and the n side the rectangle, so their difference, a quarter
+       unit, sets the offset. The model's offset constant is 0.247 unit.
+     - drc of signoff/cdac.toml, and cdac_offset on the extracted DAC at
+       0.124, 0.119 and 0.124 LSB (tt, ss, ff).
+     - closed
