@@ -266,12 +266,14 @@ netlist (241 devices with the pairs one device a finger, and 333 wiring capacito
 | cdac | top vin vg vgtop d9..d0 dd do dw samp vref vdd vss | one side's array of 1024 units with its bit drivers, sampling switches, top-plate reset switch, dummy and offset pair (two capacitors a quarter unit apart) |
 | comparator | inp inn intp intn clkc outp outn vdd vss | integrating preamplifier with the main pair and a 4x integrator pair on separate tails, StrongARM latch, SR latch |
 | integrator | topp topn intp intn vg0 vg1 vgc rst vref vdd vss | C2 (two units a side) and C3 (six units a side), the ns0, ns1 and C2-clear switches, and the reset-only preset divider |
-| core (drawn) | topp topn clkc outp outn vg0 vg1 vgc rst intp intn vref vdd vss | the comparator and the integrator, drawn as one cell |
+| core | topp topn clkc outp outn vg0 vg1 vgc rst intp intn vref vdd vss | the comparator and the integrator, drawn as one cell |
+| decap | top bot | one 64 um MIM square (6.15 pF at tt) behind 29 ohm of silicided poly, which damps the bond wire's resonance |
 
-The drawn cell is core (spice/core.sp, which includes the comparator and the integrator and
-wires them together, the loop's sign included; layout/core.py draws it), and nsadc.sp holds
-the whole converter: both sampling sides, four boosters, the core, the kit's stdcell buffers
-between the logic and the blocks, decoupling on vdd and vref, and the logic as a d_cosim
+Every leaf but the comparator and the integrator is drawn on its own; those two are drawn as
+one cell, core (spice/core.sp includes them and wires them together, the loop's sign
+included). nsadc.sp holds the whole converter: both sampling sides, four boosters, the core,
+the kit's stdcell buffers between the logic and the blocks, six decoupling cells on vdd and
+vref, and the logic as a d_cosim
 instance running rtl/sar_logic.sv in Icarus. The conversion sequence is 16 clock cycles:
 sampling in cycles 0 to 2 (the top plates open at the falling edge of cycle 2), the trial
 code at the falling edge of cycle 3, bits 9 to 0 in cycles 4 to 13, ns0 in cycle 14, the
@@ -299,7 +301,7 @@ make         # builds the logic for co-simulation and runs the whole converter a
 make test    # logic and layout, pytest, then signoff run on each configuration in signoff/
 make tables  # gm/ID, switch and inverter tables into build/tables
 make logic   # the logic's self-checking Icarus testbench
-make layout  # draws the core into build/layout/core.gds with KLayout
+make layout  # draws the five leaves into build/layout/ with KLayout
 make flow    # synthesis and the stock OpenROAD flow of the logic into build/flow
 make crossings  # the blocks' short benches at the three crossings (bench/crossings.toml, outside CI)
 make powerup    # conv_dc at ss_1p08V_m20C from 0 V supplies (outside CI)
@@ -330,7 +332,7 @@ had to be replaced.
 | model/ | the Python model, its SNDR and noise-transfer measurements, the model, conv_dc and tone benches with their loop block deck, and the long records |
 | flow/ | ORFS configuration, SDC, flow script and flow bench of the logic |
 | tables/ | gm/ID and delay sweeps (make tables) |
-| layout/ | core.py, the KLayout script that draws the core |
-| signoff/ | the configurations (core.toml, then nsadc.toml), the locked limits and the pending list |
+| layout/ | one KLayout script a drawn leaf: core.py, cdac.py, bootstrap.py, booster.py and decap.py |
+| signoff/ | the configurations (one a drawn leaf, then nsadc.toml), the locked limits and the pending list |
 | tests/ | pytest cases of the model, its measurements and the post scripts, and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failures, the crossings, and the plots with their generators |
