@@ -89,7 +89,9 @@ Driving the reference and the input
 
 vref feeds the DAC drivers, the top-plate reset and the C2/C3 preset. Two
 decoupling cells hold it on chip, 12.3 pF at tt and at least 11.1 pF at every
-corner, and supply the charge of each trial (VREF_CHARGE). Each cell carries
+corner, and supply the charge of each trial: a conversion at 0.95 of full scale
+draws 4.7 pC from vref, 2.6 pC of it in the MSB trial with peaks of 1.4 mA
+(run R, the DAC's schematic). Each cell carries
 29 ohm of silicided poly in series with its capacitor, which damps the
 resonance of the bond wire with the on-chip capacitance to a Q near 1, so
 the reference settles within a few ns after the MSB trial. The reference source
@@ -118,9 +120,10 @@ Each input samples onto its own DAC array through the bootstrapped switches:
 falling edge of cycle 2. Over that time the source, at most 500 ohm a side with
 at least 1 pF at the pin, and the sampling switch (at most 660 ohm, the
 sampling_switch_ron row of signoff/bootstrap.toml) must settle the array to
-within half an LSB of full scale. At the start of tracking each bottom plate
-still holds the previous code's level (vss or vref), so the source sees a
-charge step of up to 6.5 pC a side, which its own 1 pF and the array share.
+within half an LSB of full scale: at the limits the time constant is 9.2 ns,
+8.5 of them in the 78 ns. At the start of tracking each bottom plate still
+holds the previous code's level (vss or vref), so the source sees a charge step
+of up to 7.9 pC a side (1.0 V on 7.9 pF).
 
 Performance
 -----------
