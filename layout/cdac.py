@@ -54,6 +54,13 @@ N_TOP = 9.0             # gate edge of every NMOS
 P_BOTTOM = 15.8         # gate edge of every PMOS
 VDD_RAIL = (24.9, 25.9)
 NWELL = (15.2, 27.2)
+# Each pull-up sits in an N-well of its own at vref, two neighbouring slices' pull-ups sharing
+# one. NW.b1 keeps 1.8 um of P-well between it and the vdd well, and its tap stays 1 um inside
+# its edges (NBL.a), which sets the least island width.
+ISLAND_TOP = 25.8
+ISLAND_SPACE = 0.31 + 1.85 + 0.31
+ISLAND_WIDTH = 3.6
+ISLAND_STRIP = (23.5, 23.8)     # Metal1 joining the vref columns to the island's tap
 LEVELS = {
     "nsd": {"vin": 2.6, "A": 3.2, "B": 3.8, "C": 4.4},
     "ngate": {"vg": 10.1, "L1": 10.7, "dn": 11.3, "sampb_n": 11.9, "samp_n": 12.5},
@@ -114,8 +121,9 @@ def um(value):
 class Mos:
     """A PCell transistor of 0.13 um fingers with its gate edge at a given height."""
 
-    def __init__(self, kind, width, fingers, columns, gates, joined=False):
+    def __init__(self, kind, width, fingers, columns, gates, joined=False, well=None):
         self.kind = kind
+        self.well = well            # net of an N-well of its own
         self.width = width
         self.fingers = fingers
         self.columns = columns      # net of each contact column, None for an inner node
@@ -153,6 +161,8 @@ class Mos:
                 continue
             level = tracks.level(zone, net)
             pen.box("Metal1", column - 0.08, far, column + 0.08, level)
+            if net == self.well:
+                pen.box("Metal1", column - 0.08, level, column + 0.08, ISLAND_STRIP[1])
             if not tracks.is_rail(net):
                 pen.stack(column, level, "Metal1", "Metal2")
                 tracks.tap(zone, net, column)
@@ -194,10 +204,13 @@ class Tracks:
             if key[0] == "global":
                 self.pen.box("Metal2", left, y - 0.15, right, y + 0.15)
             else:
-                self.pen.box("Metal2", min(taps) - 0.2, y - 0.15, max(taps) + 0.2, y + 0.15)
+                # a riser can land on its only column, so keep the Metal2 area (M2.d)
+                middle = (min(taps) + max(taps)) / 2
+                half = max((max(taps) - min(taps)) / 2 + 0.2, 0.3)
+                self.pen.box("Metal2", middle - half, y - 0.15, middle + half, y + 0.15)
 
 
-def bit_slice(bit, sizes):
+def bit_slice(bit, sizes, up_last=False):
     switch, (up, up_fingers), down, pmos, nand_n, nor_n = sizes
     suffix = str(bit)
     bot, pu, pd, d = "bot" + suffix, "pu" + suffix, "pd" + suffix, "d" + suffix
@@ -208,11 +221,12 @@ def bit_slice(bit, sizes):
         Mos("nmos", 2 * nor_n, 2, ["vss", pd, "vss"], [d, "samp"]),
     ]
     up_columns = ["vref" if k % 2 == 0 else bot for k in range(up_fingers + 1)]
+    pull_up = Mos("pmos", up, up_fingers, up_columns, [pu] * up_fingers, joined=True, well="vref")
     pmos_row = [
-        Mos("pmos", up, up_fingers, up_columns, [pu] * up_fingers, joined=True),
         Mos("pmos", 2 * pmos, 2, ["vdd", pu, "vdd"], [d, "sampb"]),
         Mos("pmos", 2 * pmos, 2, ["vdd", None, pd], ["samp", d]),
     ]
+    pmos_row = pmos_row + [pull_up] if up_last else [pull_up] + pmos_row
     slots = {
         "nsd": {"vin": "vin", bot: "A", pu: "B", pd: "C"},
         "ngate": {"vg": "vg", pd: "L1", d: "dn", "sampb": "sampb_n", "samp": "samp_n"},
@@ -228,16 +242,15 @@ def bit_slice(bit, sizes):
     return nmos, pmos_row, slots, risers
 
 
-def offset_slice(suffix):
+def offset_slice(suffix, up_last=False):
     bot, pu, d = "bot" + suffix, "pu" + suffix, "d" + suffix
     nmos = [
         Mos("nmos", 0.3, 1, [bot, "vss"], [pu]),
         Mos("nmos", 0.6, 2, [pu, None, "vss"], [d, "sampb"]),
     ]
-    pmos_row = [
-        Mos("pmos", 0.5, 1, ["vref", bot], [pu]),
-        Mos("pmos", 0.6, 2, ["vdd", pu, "vdd"], [d, "sampb"]),
-    ]
+    pull_up = Mos("pmos", 0.5, 1, ["vref", bot], [pu], well="vref")
+    pmos_row = [Mos("pmos", 0.6, 2, ["vdd", pu, "vdd"], [d, "sampb"])]
+    pmos_row = pmos_row + [pull_up] if up_last else [pull_up] + pmos_row
     slots = {
         "nsd": {bot: "A", pu: "B"},
         "ngate": {pu: "L1", d: "dn", "sampb": "sampb_n"},
@@ -427,9 +440,11 @@ class Cdac:
     def draw_drivers(self):
         pen = self.pen
         tracks = Tracks(pen)
+        # pull-ups alternate between the end and the start of their slices, so that
+        # neighbouring slices share an island
         slices = [inverter_slice()]
-        slices += [bit_slice(bit, BIT_SIZES.get(bit, SMALL)) for bit in range(9, -1, -1)]
-        slices.append(bit_slice("d", SMALL))
+        slices += [bit_slice(bit, BIT_SIZES.get(bit, SMALL), up_last=bit % 2 == 1) for bit in range(9, -1, -1)]
+        slices.append(bit_slice("d", SMALL, up_last=True))
         slices += [offset_slice("o"), offset_slice("w")]
 
         # bus risers may not land on a column track
@@ -441,6 +456,9 @@ class Cdac:
         self.risers = []
         x = 4.6
         ptaps = []
+        islands = []
+        island = None
+        vdd_end = 0.0
         for nmos, pmos_row, slots, risers in slices:
             tracks.start(slots)
             start = x
@@ -450,7 +468,19 @@ class Cdac:
             n_end = x
             x = start
             for device in pmos_row:
+                if device.well and island is None:
+                    x = max(x, vdd_end + ISLAND_SPACE)
+                    island = [x - 0.31, x]
+                elif not device.well and island is not None:
+                    island[1] = max(island[1] + 0.31, island[0] + ISLAND_WIDTH)
+                    islands.append(island)
+                    x = max(x, island[1] + ISLAND_SPACE - 0.31)
+                    island = None
                 device.draw(pen, x, P_BOTTOM, tracks, "psd", "pgate")
+                if device.well:
+                    island[1] = x + device.span
+                else:
+                    vdd_end = x + device.span
                 x += device.span + 0.8
             end = max(x, n_end) - 0.5
             # risers on a 0.7 um grid, the bus riser on a free place
@@ -498,8 +528,24 @@ class Cdac:
         # stays inside that one, so the two leave no sliver (NBL.a).
         for tap_x in [6.0 + 8.0 * k for k in range(int((right - 9.0) / 8.0) + 1)]:
             pen.pcell("ptap1", tap_x - 0.5, VSS_RAIL[0], w="1u", l="1u")
-            pen.pcell("ntap1", tap_x - 0.5, VDD_RAIL[0], w="1u", l="1u")
-        pen.box("NWell", left + 2.0, NWELL[0], right - 0.4, NWELL[1])
+
+        # vref islands
+        for low, high in islands:
+            pen.box("NWell", low, NWELL[0], high, ISLAND_TOP)
+            pen.box("Metal1", low + 0.31, ISLAND_STRIP[0], high - 0.31, ISLAND_STRIP[1])
+            tap = min(high - low - 2.5, 2.0)
+            pen.pcell("ntap1", (low + high - tap) / 2, ISLAND_STRIP[0], w=um(tap), l="1u")
+
+        # vdd well between the islands
+        edges = [left + 2.0] + [edge for low, high in islands for edge in (low - 1.85, high + 1.85)]
+        edges.append(right - 0.4)
+        for low, high in zip(edges[0::2], edges[1::2]):
+            pen.box("NWell", low, NWELL[0], high, NWELL[1])
+            count = max(1, int((high - low - 3.5) / 8.0) + 1)
+            for k in range(count):
+                tap_x = low + 1.75 + (high - low - 3.5) * (k + 0.5) / count
+                pen.pcell("ntap1", tap_x - 0.5, VDD_RAIL[0], w="1u", l="1u")
+        self.islands = islands
 
         # port labels at the left end
         for net, y in (("vin", LEVELS["nsd"]["vin"]), ("vg", LEVELS["ngate"]["vg"]),
