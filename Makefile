@@ -42,7 +42,13 @@ powerup: rtl layout
 # DRAWN LEAVES
 LEAVES := core cdac bootstrap booster decap
 
-layout: $(LEAVES:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/cdac_sim.spice
+
+# The converter's benches simulate the DAC from Magic's extraction with its parallel units
+# merged (layout/merge_units.py).
+build/layout/cdac_sim.spice: build/layout/cdac.gds layout/merge_units.py signoff/cdac.toml
+	signoff extract signoff/cdac.toml cdac
+	$(PYTHON) layout/merge_units.py build/extracted/cdac.spice $@
 
 # The leaves share the core script's drawing helpers.
 build/layout/%.gds: layout/%.py layout/core.py
