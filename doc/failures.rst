@@ -461,3 +461,33 @@ inside the DAC, M1.d on the inner nodes of short via stacks, and V4.b under the
 DAC's right ring column, where mesh and strap vias met. The booster's channel
 moved up 0.1 um, the taps sit 1.24 um inside their wells, the stacks carry
 0.35 um stubs, and the duplicate mesh vias are gone.
+
+Top-plate droop with the drawn DAC at ss, 1.32 V
+------------------------------------------------
+
+With the DAC extracted, top_plate_droop read 0.306 LSB at ss, 1.32 V (0.017 on
+the schematic). The plates were still settling when the MSB trial was read:
+the extraction couples neighbouring bottom plates through their Metal5 edges
+(321 fF from bit 8 to bit 9), so every edge kicks the plates around it, and the
+pull-ups, PMOS from vref with their body at vdd, recovered slowly because the
+body raised their threshold most at ss, -20 C and 1.32 V. Wider pull-ups on bits
+9 and 8 alone, or a vref body on the large pull-ups alone, made it worse (0.515
+and 0.520 LSB), because the two sides' tails no longer cancelled. Every pull-up
+now has its body at vref in an N-well island of its own, shared by neighbouring
+slices, and the row reads 0.020 to 0.086 LSB over the supply range at every
+corner. While tracking, a plate at 1.0 V forward-biases the island by 0.2 V; at
+ff, 85 C the pull-ups of one side then draw about 1 nA from the input.
+Moving the pull-ups to the end of their slices first left a Metal2 riser
+segment below the kit's minimum area (M2.d); short local Metal2 segments are
+now at least 0.6 um long.
+
+Whole-converter runs slowed by the drawn DAC
+--------------------------------------------
+
+Magic lists each of the 1156 MIM units of an array as its own cap_cmim, and
+the kit's model gives each a series node. With every leaf extracted, conv_dc
+and conv_levels passed their 40-minute limit on a loaded machine. The
+converter's benches now take Magic's extraction of the DAC with parallel units
+of one size merged into one device of the same area and perimeter
+(layout/merge_units.py); cdac_dc reads the same figures, about a sixth faster.
+signoff/cdac.toml still checks Magic's own extraction, unit by unit.
