@@ -129,11 +129,13 @@ Performance
 -----------
 
 The table gives every row of the specification with its figure at its worst
-corner. The source says whether the figure comes from the model (with
-parameters from block simulations at that corner), from the schematic of the
-DAC arrays, bootstraps and boosters with the drawn core extracted, or from the
-logic's own benches. Runs are named at the end of this note. Run P gave the
-figure of run I in every row but the model's, which now takes the latch's noise. Margin is the
+corner as run P gave it, before the DAC arrays, bootstraps, boosters and
+decoupling were drawn. The source says whether the figure comes from the model
+(with parameters from block simulations at that corner), from the schematic of
+the DAC arrays, bootstraps and boosters with the drawn core extracted, or from
+the logic's own benches. Run P gave the figure of run I in every row but the
+model's, which now takes the latch's noise. The figures with every leaf drawn
+follow the table. Runs are named at the end of this note. Margin is the
 distance to the limit in the limit's unit.
 
 .. list-table::
@@ -242,6 +244,102 @@ distance to the limit in the limit's unit.
      - 3.46 dB
      - ff_1p32V_85C
      - model, run P
+
+Drawn leaves against schematic leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run W simulates every leaf from its extraction and drives vref through the
+worst source that the datasheet allows. Between runs P and W the design also
+changed: the bootstrap's z capacitor, the DAC's offset pair and its pull-ups
+with their body at vref, and the damped decoupling cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 22 22
+
+   * - row
+     - limit
+     - corner
+     - schematic leaves (P)
+     - drawn leaves (W)
+   * - conversion_dc
+     - 0.5 LSB
+     - tt / ss / ff
+     - 0.050 / 0.050 / 0.050
+     - 0.175 / 0.050 / 0.175
+   * - conversion_levels at -0.95, -0.3, 0.3, 0.95 FS
+     - 0.5 LSB
+     - tt
+     - 0.100, 0.025, 0.025, 0.025
+     - 0.225, 0.150, 0.025, 0.100
+   * - power at the same levels (misses, pending)
+     - 150 uW
+     - tt
+     - 145.3, 145.5, 143.3, 138.4
+     - 157.0, 157.1, 153.3, 147.2
+   * - model_agreement
+     - 0.5 LSB
+     - tt / ss / ff
+     - 0.000 / 0.000 / 0.125
+     - 0.125 / 0.125 / 0.125
+   * - sampling_switch_stress
+     - 1.65 V
+     - tt / ss / ff
+     - 1.289 / 1.278 / 1.277
+     - 1.294 / 1.267 / 1.293
+   * - c3_agreement (misses, pending)
+     - 0.08 LSB
+     - tt / ss / ff
+     - 0.0327 / 0.0393 / 0.0902
+     - 0.382 / 0.394 / 0.497
+   * - sndr_osr8, lowest of 16 draws
+     - 68 dB
+     - tt / ss / ff
+     - 73.96 / 74.33 / 73.55
+     - SNDR_W
+   * - loop_stability
+     - -0.5 to 0.5
+     - tt / ss / ff
+     - 0.0165 / 0.0172 / 0.0162
+     - 0.0095 / 0.0154 / 0.0089
+   * - ntf_zero
+     - 0.705 to 0.795
+     - tt / ss / ff
+     - 0.7517 / 0.7516 / 0.7519
+     - 0.7517 / 0.7530 / 0.7519
+   * - cdac_offset
+     - 0 to 0.25 LSB
+     - tt / ss / ff
+     - 0.1255 / 0.1243 / 0.1263
+     - 0.1235 / 0.1169 / 0.1239
+   * - cdac_mid_step, 30 samples
+     - 0.548 to 1.452 LSB
+     - tt
+     - mean 1.011, 0.768 to 1.286
+     - MIDSTEP_W
+   * - device_stress, vdd 1.08 and 1.32 V
+     - 1.65 V
+     - worst
+     - 1.575 (locked corners only)
+     - 1.568 (ss, 1.32 V)
+   * - top_plate_droop, vdd 1.08 and 1.32 V
+     - 0.1 LSB
+     - worst
+     - 0.075 (locked corners only)
+     - 0.086 (ff, 1.08 V)
+   * - comparator_decision
+     - 10 ns
+     - tt / ss / ff
+     - 5.59 / 8.59 / 4.21
+     - 5.59 / 8.68 / 4.21
+
+With every leaf drawn the model's block simulations read b = 0.743 to 0.745
+(0.738 to 0.740 before), an input gain of 0.972 to 0.976 and C1 of 6.62 to
+6.74 pF. The transistors' 8-code mean at -0.6 FS is 204.625 at tt and ff
+against the ideal 204.8, and the model's 204.75. Two rows miss and stand in
+the pending list. The model's integrator state runs about 100 uV ahead of the
+held C3 from the second conversion on, and the analog power rose by 9 to
+12 uW. Neither cause has been read yet.
 
 Comparator
 ----------
@@ -849,14 +947,73 @@ registers on the free clock cost about 1.9 uW each at 32 MHz. The code
 register's ten flip-flops are clocked in cycle 15 only and cost about 0.2 uW
 each.
 
-The core
---------
+Drawn leaves
+------------
+
+Every analog leaf is drawn by its own KLayout script in layout/, and its own
+configuration in signoff/ runs DRC, LVS, Magic's extraction and one row on the
+leaf alone (run W). The converter's benches simulate the extracted netlists;
+the DAC's parallel MIM units are merged into one device of the same area and
+perimeter for those benches, while signoff/cdac.toml checks Magic's own
+extraction unit by unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 10 10 30 22
+
+   * - leaf
+     - size
+     - wiring
+     - devices
+     - row on the leaf alone, worst corner
+     - limit
+   * - cdac
+     - 119.9 x 168.2 um
+     - 2672 fF
+     - 1162
+     - cdac_step 0.9859 LSB (ff)
+     - 0.952 to 1.048 LSB
+   * - bootstrap
+     - 24.2 x 47.05 um
+     - 84.4 fF
+     - 22
+     - sampling_switch_ron 660 ohm (ss, vin 1.0 V)
+     - at most 2000 ohm
+   * - booster
+     - 24.2 x 44.3 um
+     - 63.9 fF
+     - 20
+     - booster_level 1.709 V (ss)
+     - at least 1.52 V
+   * - decap
+     - 68.9 x 67.4 um
+     - 17.7 fF
+     - 2
+     - decap_capacitance 5.552 pF (ff)
+     - at least 5.4 pF
+   * - core
+     - 224.4 x 325.7 um
+     - 1025 fF
+     - 82
+     - core_decision 8.52 ns (ss)
+     - at most 10 ns
+
+The DAC places each side's 1024 units on a 34 by 34 grid at a 3.5 um pitch
+inside a ring of dummy units. Every bit's units are spread about the array's
+centre (bit 0 and the dummy half a pitch either side of it), the top plate is
+TopMetal1 over the units with a Metal4 vss mesh under every gap, and the bit
+drivers and sampling switches sit below the bottom-plate buses. Its pull-ups
+sit in N-well islands at vref. The bootstrap and the booster keep the PMOS of
+the boosted node in a well of their own, tied to that node, inside a p+ ring
+to vss and an n+ ring to vdd. The core (comparator and integrator with the
+wiring between them) is drawn as one cell.
+
+.. image:: cdac_layout.png
 
 .. image:: core_layout.png
 
-The core (comparator and integrator with the wiring between them) is
-224.4 um by 325.7 um. It is drawn by layout/core.py, and signoff/core.toml
-runs DRC, LVS and extraction on it.
+The pictures of the bootstrap, the booster and the decoupling cell are
+bootstrap_layout.png, booster_layout.png and decap_layout.png.
 
 Runs
 ----
@@ -896,4 +1053,11 @@ Runs
   spectrum_osr8.png, sndr_osr.png and ntf.png are build/records/spectrum's
   spectrum.png, sndr_osr.png and ntf.png, and sndr_level.png is
   build/records/levels' levels.png, all from the ff_1p32V_85C parameters.
-  core_layout.png is made by doc/plot_layout.py from build/layout/core.gds.
+  The layout pictures are made by doc/plot_layout.py from the GDS of each leaf
+  in build/layout/.
+- Run U: `.ci/run` in a clean clone of commit 4414a1b, the first with every
+  leaf drawn, stopped during the faults of signoff/nsadc.toml after its rows had
+  run, because power missed and was not yet in the pending list.
+- Run W: `.ci/run` in a clean clone of commit 2c42f8f with an empty HOME, every
+  leaf drawn and vref behind the worst allowed source; the drawn leaves' figures
+  and the comparison below the performance table.

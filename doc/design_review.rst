@@ -405,10 +405,14 @@ of the DAC arrays, bootstraps and boosters.
    * - V9
      - vref comes through an ideal 10 ohm, and the datasheet states no
        allowed vref or input source.
-     - To be stated and simulated with the drawn DAC and its decoupling.
-     - conversion_levels at +-0.95 of full scale through the worst source,
-       still to come.
-     - open (pending vref_source)
+     - The datasheet allows vref at most 10 ohm behind at least 100 nF at the
+       pin and at most 2 nH of bond wire, and states the input's source,
+       sampled capacitance and tracking time. Two drawn decoupling cells hold
+       12.3 pF on vref at tt, each with 29 ohm in series, which damps the bond
+       wire's resonance.
+     - conversion_levels through that worst source in CI: 0.225 LSB at most
+       (run W).
+     - closed
    * - V10
      - The offset capacitor is a 0.974 um square, below the kit's 1.14 um
        MIM.a rule.

@@ -21,12 +21,15 @@ voltage through a second input pair four times the main pair. The target is 68 d
 
 ## Results
 
-The comparator and the integrator are drawn as one cell, core, and every bench that holds
-them simulates its extracted netlist; the DAC arrays, bootstraps and boosters are simulated
-from their schematics. The Python model takes its parameters from block simulations at each
-corner, and the SAR logic is routed by the kit's OpenROAD flow. The datasheet gives every
-row of the specification with its figure, margin, corner and source. Each figure names its
-run:
+Every analog leaf is drawn: the DAC array (cdac), the bootstrap, the booster, the
+decoupling cell (decap), and the comparator with the integrator as one cell (core). Each
+has its own configuration in signoff/ with DRC, LVS, Magic's extraction and one row on the
+leaf alone, and every bench of signoff/nsadc.toml simulates the extracted netlists (the DAC's
+with its parallel MIM units merged, layout/merge_units.py). The conversion benches drive vref
+through the worst source that the datasheet allows. The Python model takes its parameters
+from block simulations of the extracted leaves at each corner, and the SAR logic is routed by
+the kit's OpenROAD flow. The datasheet gives every row of the specification with its
+figure, margin, corner and source. Each figure names its run:
 
 - run A: `signoff run signoff/nsadc.toml` in a clean clone of commit b49bd34, on the
   schematic with estimated wire loads and junction areas (run B: `signoff sim` of single
@@ -42,7 +45,63 @@ run:
   row. `make test` took 2358 s; signoff/core.toml ended SIGNOFF PASS and
   signoff/nsadc.toml SIGNOFF OPEN, its one failing row (c3_agreement at ff) in the pending
   list, and all four faults caught;
-- run T: `make tone` on commit 3a16e01, the tone record, outside CI.
+- run T: `make tone` on commit 3a16e01, the tone record, outside CI;
+- run U: `.ci/run` in a clean clone of commit 4414a1b, the first with every leaf drawn,
+  stopped during the faults of signoff/nsadc.toml once its rows had run, because power
+  missed and was not yet in the pending list;
+- run W: `.ci/run` in a clean clone of commit 2c42f8f with an empty HOME, the same design
+  with power and the new c3_agreement figures in the pending list.
+
+Drawn leaves (run W, each leaf's own configuration; DRC clean and LVS matched in every
+one, extraction and LVS about 1 s a leaf, DRC 5 to 7 s):
+
+| leaf | size | area | devices | wiring | row on the leaf alone | worst of three corners | limit |
+|---|---|---|---|---|---|---|---|
+| cdac | 119.9 x 168.2 um | 20,167 um2 | 1162 | 2672 fF | cdac_step, D = 511 to 512 on its own top plate | 0.9859 LSB (ff) | 0.952 to 1.048 LSB |
+| bootstrap | 24.2 x 47.05 um | 1,139 um2 | 22 | 84.4 fF | sampling_switch_ron, vin 0.2 to 1.0 V | 660 ohm (ss, 1.0 V) | 2000 ohm |
+| booster | 24.2 x 44.3 um | 1,072 um2 | 20 | 63.9 fF | booster_level, boosted gate of the top-plate switches | 1.709 V (ss) | at least 1.52 V |
+| decap | 68.9 x 67.4 um | 4,641 um2 | 2 | 17.7 fF | decap_capacitance at 32 MHz | 5.552 pF (ff) | at least 5.4 pF |
+| core | 224.4 x 325.7 um | 73,097 um2 | 82 | 1025 fF | core_decision | 8.52 ns (ss) | 10 ns |
+
+Extracted wiring on the nets that matter: the DAC's top plate 389 fF (82 fF of it to vss),
+bot9 1275 fF (521 fF to vss, 321 fF to bot8), bot8 668 fF, and 1.44 pF from the sampled
+bottom plates to other nets a side; the bootstrap's bp 12.4 fF, bn 14.9 fF, vg 13.9 fF and
+z 9.6 fF; the booster's bp 11.6 fF, bn 13.0 fF and vg 9.6 fF.
+
+Rows of signoff/nsadc.toml, leaves from their schematics (run P, core extracted, vref
+through an ideal 10 ohm) against every leaf drawn (run W, vref through the worst source).
+The design also changed between the two: the bootstrap's z capacitor, the DAC's offset pair
+and pull-ups with their body at vref, and the damped decoupling cells.
+
+| row | limit | corner | schematic leaves (P) | drawn leaves (W) |
+|---|---|---|---|---|
+| conversion_dc | 0.5 LSB | tt / ss / ff | 0.050 / 0.050 / 0.050 | 0.175 / 0.050 / 0.175 |
+| conversion_levels at -0.95, -0.3, 0.3, 0.95 FS | 0.5 LSB | tt | 0.100, 0.025, 0.025, 0.025 | 0.225, 0.150, 0.025, 0.100 |
+| power at -0.95, -0.3, 0.3, 0.95 FS (pending) | 150 uW | tt | 145.3, 145.5, 143.3, 138.4 | 157.0, 157.1, 153.3, 147.2 |
+| model_agreement | 0.5 LSB | tt / ss / ff | 0.000 / 0.000 / 0.125 | 0.125 / 0.125 / 0.125 |
+| sampling_switch_stress | 1.65 V | tt / ss / ff | 1.289 / 1.278 / 1.277 | 1.294 / 1.267 / 1.293 |
+| c3_agreement (pending) | 0.08 LSB | tt / ss / ff | 0.0327 / 0.0393 / 0.0902 | 0.382 / 0.394 / 0.497 |
+| sndr_osr8, lowest of 16 draws | 68 dB | tt / ss / ff | 73.96 / 74.33 / 73.55 | SNDR_W |
+| loop_stability | 0.5 | tt / ss / ff | 0.0165 / 0.0172 / 0.0162 | 0.0095 / 0.0154 / 0.0089 |
+| ntf_zero | 0.705 to 0.795 | tt / ss / ff | 0.7517 / 0.7516 / 0.7519 | 0.7517 / 0.7530 / 0.7519 |
+| cdac_offset | 0 to 0.25 LSB | tt / ss / ff | 0.1255 / 0.1243 / 0.1263 | 0.1235 / 0.1169 / 0.1239 |
+| cdac_gain | 0.99 to 1.01 | tt / ss / ff | 1.0000 / 1.0001 / 1.0000 | 1.0000 / 1.0004 / 1.0000 |
+| cdac_mid_step, 30 samples | 0.548 to 1.452 LSB | tt | mean 1.011, 0.768 to 1.286 | MIDSTEP_W |
+| device_stress, vdd 1.08 and 1.32 V, vin 0.2 and 1.0 V | 1.65 V | worst | 1.575 (ss; locked corners only, 1.762 at ss, 1.32 V) | 1.568 (ss, 1.32 V) |
+| top_plate_droop, the same conditions | 0.1 LSB | worst | 0.075 (ff; locked corners only) | 0.086 (ff, 1.08 V) |
+| c3_drift | 0.1 LSB | worst | 0.00087 | 0.00064 |
+| comparator_decision | 10 ns | tt / ss / ff | 5.59 / 8.59 / 4.21 | 5.59 / 8.68 / 4.21 |
+
+The model's block simulations on the drawn leaves read b = 0.743 to 0.745 (0.738 to 0.740
+before), an input gain of 0.972 to 0.976 and C1 of 6.62 to 6.74 pF. With every leaf drawn a
+conversion takes 160 to 174 s of CPU (111 to 132 s before), the whole-converter transients
+1931 to 2083 s. conversion_dc now reads 204.625 at tt and ff against the ideal 204.8, where
+the model reads 204.75. c3_agreement and power miss and stand in signoff/pending: the
+model's integrator state runs about 100 uV ahead of the held C3 from the second conversion
+on, and the analog power rose by 9 to 12 uW; the causes are not yet read.
+
+The tables below are from the runs before the leaves were drawn.
+
 
 Rows of the specification on transistors, schematic against extracted core:
 
