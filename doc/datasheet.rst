@@ -90,8 +90,9 @@ Driving the reference and the input
 vref feeds the DAC drivers, the top-plate reset and the C2/C3 preset. Two
 decoupling cells hold it on chip, 12.3 pF at tt and at least 11.1 pF at every
 corner, and supply the charge of each trial: a conversion at 0.95 of full scale
-draws 4.7 pC from vref, 2.6 pC of it in the MSB trial with peaks of 1.4 mA
-(run R, the DAC's schematic). Each cell carries
+draws 8.1 pC from vref, 4.0 pC of it in the MSB trial, with peaks of 2.45 mA in
+the bond wire (run W; 4.7 pC with the DAC's schematic, whose bottom plates had no
+wiring to vss). Each cell carries
 29 ohm of silicided poly in series with its capacitor, which damps the
 resonance of the bond wire with the on-chip capacitance to a Q near 1, so
 the reference settles within a few ns after the MSB trial. The reference source
@@ -296,7 +297,7 @@ with their body at vref, and the damped decoupling cells.
      - 68 dB
      - tt / ss / ff
      - 73.96 / 74.33 / 73.55
-     - SNDR_W
+     - 73.61 / 73.44 / 73.61
    * - loop_stability
      - -0.5 to 0.5
      - tt / ss / ff
@@ -316,7 +317,7 @@ with their body at vref, and the damped decoupling cells.
      - 0.548 to 1.452 LSB
      - tt
      - mean 1.011, 0.768 to 1.286
-     - MIDSTEP_W
+     - mean 0.972, 0.754 to 1.131
    * - device_stress, vdd 1.08 and 1.32 V
      - 1.65 V
      - worst

@@ -81,12 +81,12 @@ and pull-ups with their body at vref, and the damped decoupling cells.
 | model_agreement | 0.5 LSB | tt / ss / ff | 0.000 / 0.000 / 0.125 | 0.125 / 0.125 / 0.125 |
 | sampling_switch_stress | 1.65 V | tt / ss / ff | 1.289 / 1.278 / 1.277 | 1.294 / 1.267 / 1.293 |
 | c3_agreement (pending) | 0.08 LSB | tt / ss / ff | 0.0327 / 0.0393 / 0.0902 | 0.382 / 0.394 / 0.497 |
-| sndr_osr8, lowest of 16 draws | 68 dB | tt / ss / ff | 73.96 / 74.33 / 73.55 | SNDR_W |
+| sndr_osr8, lowest of 16 draws | 68 dB | tt / ss / ff | 73.96 / 74.33 / 73.55 | 73.61 / 73.44 / 73.61 |
 | loop_stability | 0.5 | tt / ss / ff | 0.0165 / 0.0172 / 0.0162 | 0.0095 / 0.0154 / 0.0089 |
 | ntf_zero | 0.705 to 0.795 | tt / ss / ff | 0.7517 / 0.7516 / 0.7519 | 0.7517 / 0.7530 / 0.7519 |
 | cdac_offset | 0 to 0.25 LSB | tt / ss / ff | 0.1255 / 0.1243 / 0.1263 | 0.1235 / 0.1169 / 0.1239 |
 | cdac_gain | 0.99 to 1.01 | tt / ss / ff | 1.0000 / 1.0001 / 1.0000 | 1.0000 / 1.0004 / 1.0000 |
-| cdac_mid_step, 30 samples | 0.548 to 1.452 LSB | tt | mean 1.011, 0.768 to 1.286 | MIDSTEP_W |
+| cdac_mid_step, 30 samples | 0.548 to 1.452 LSB | tt | mean 1.011, 0.768 to 1.286 | mean 0.972, 0.754 to 1.131 |
 | device_stress, vdd 1.08 and 1.32 V, vin 0.2 and 1.0 V | 1.65 V | worst | 1.575 (ss; locked corners only, 1.762 at ss, 1.32 V) | 1.568 (ss, 1.32 V) |
 | top_plate_droop, the same conditions | 0.1 LSB | worst | 0.075 (ff; locked corners only) | 0.086 (ff, 1.08 V) |
 | c3_drift | 0.1 LSB | worst | 0.00087 | 0.00064 |
@@ -376,9 +376,9 @@ OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, scip
 matplotlib and pytest (versions pinned in requirements.txt), and `signoff`, the sign-off
 command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. A
 configuration with a failing row that stands in signoff/pending ends SIGNOFF OPEN, and CI
-prints that list at its end. In run P signoff/core.toml ended SIGNOFF PASS and
-signoff/nsadc.toml SIGNOFF OPEN, so the converter is not signed off while c3_agreement
-misses at ff. The list also holds the review's open faults V5, V7, V9 and V10. No package
+prints that list at its end. In run W the configurations of the five drawn leaves ended
+SIGNOFF PASS; signoff/nsadc.toml ran its rows with only the pending ones missing, so the converter is not signed off while
+c3_agreement and power miss. The list also holds the review's open fault V7. No package
 had to be replaced.
 
 ## Layout of the repository
