@@ -491,3 +491,13 @@ converter's benches now take Magic's extraction of the DAC with parallel units
 of one size merged into one device of the same area and perimeter
 (layout/merge_units.py); cdac_dc reads the same figures, about a sixth faster.
 signoff/cdac.toml still checks Magic's own extraction, unit by unit.
+
+A planted fault that the stress bench could not read
+----------------------------------------------------
+
+The V5 mend's fault first removed the z capacitor, but the drawn bootstrap's own
+wiring on z holds the limit without it (1.562 V). Shorting the capacitor instead
+merges z into vss, so the extracted netlist has no net z, the stress bench stops
+on its missing probe, and signoff counts that error as no catch (run W). The
+fault entry left signoff/nsadc.toml and the item stands in signoff/pending until
+a fault that device_stress reads as a voltage is built.
