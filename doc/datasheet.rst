@@ -131,10 +131,11 @@ Performance
 
 The table gives every row of the specification with its figure at its worst
 corner as run P gave it, before the DAC arrays, bootstraps, boosters and
-decoupling were drawn. The source says whether the figure comes from the model
-(with parameters from block simulations at that corner), from the schematic of
-the DAC arrays, bootstraps and boosters with the drawn core extracted, or from
-the logic's own benches. Run P gave the figure of run I in every row but the
+decoupling were drawn, but for the power row, which gives the shipped design
+with every leaf drawn (run W). The source says whether the figure comes from
+the model (with parameters from block simulations at that corner), from the
+schematic of the DAC arrays, bootstraps and boosters with the drawn core
+extracted, or from the logic's own benches. Run P gave the figure of run I in every row but the
 model's, which now takes the latch's noise. The figures with every leaf drawn
 follow the table. Runs are named at the end of this note. Margin is the
 distance to the limit in the limit's unit.
@@ -192,11 +193,11 @@ distance to the limit in the limit's unit.
      - tt
      - core extracted, run P
    * - power at -0.95, -0.3, 0.3, 0.95 FS
-     - 145.5 uW
+     - 157.1 uW
      - <= 150 uW
-     - 4.5 uW
+     - -7.1 uW
      - tt, -0.3 FS
-     - transistor transient plus OpenSTA on the routed logic, run P
+     - run W, misses, pending
    * - model_agreement, model against transistors at -0.6 FS
      - 0.125 LSB
      - <= 0.5 LSB
@@ -899,8 +900,11 @@ about 0.25.
      - 0.61 LSB (0.95 mV)
      - +1.9 LSB
 
-Without mismatch the offset is 0.000 LSB in the model and the transistors'
-8-code mean lies within 0.1 LSB of the input at every corner and level.
+Without mismatch the offset is 0.000 LSB in the model, and the transistors'
+8-code mean meets the 0.5 LSB limit at every corner and level (run W: at most
+0.225 LSB). That figure is the mean of eight integer codes, so it moves in
+steps of 0.125 LSB with the deck's supply path, clock edges and logic delay; it
+is a limit met, not the converter's accuracy.
 
 Power
 -----
@@ -910,6 +914,11 @@ of the transistor transient over the last 8 of 12 conversions, and the logic
 part is OpenSTA's power of the routed netlist at the typical Liberty, with the
 routed parasitics and the activity of a gate-level simulation driven by the same
 run's clock, reset and comparator decisions.
+
+The table gives the shipped design, every leaf drawn and vref behind the worst
+allowed source. The totals are run W's; run X, the same bench on the same
+design, gave every total again and the split into analog and logic below. The
+row misses at -0.95, -0.3 and 0.3 FS and stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -921,29 +930,29 @@ run's clock, reset and comparator decisions.
      - total
      - limit
    * - -0.95 FS
-     - 69.7 uW
+     - 81.5 uW
      - 75.6 uW
-     - 145.3 uW
+     - 157.0 uW
      - 150 uW
    * - -0.3 FS
-     - 69.0 uW
+     - 80.6 uW
      - 76.5 uW
-     - 145.5 uW
+     - 157.1 uW
      - 150 uW
    * - 0.3 FS
-     - 66.6 uW
+     - 76.6 uW
      - 76.7 uW
-     - 143.3 uW
+     - 153.3 uW
      - 150 uW
    * - 0.95 FS
-     - 61.5 uW
+     - 70.4 uW
      - 76.8 uW
-     - 138.4 uW
+     - 147.2 uW
      - 150 uW
 
 The logic holds 201 cells (2,901 um2 of cell area). At 0.3 FS the registers
 take 52.8 uW of its power, the clock tree 16.0 uW and the gates 7.9 uW (the
-post's group report in the run of `signoff sim` below). The 24
+post's group report, run X). The 24
 registers on the free clock cost about 1.9 uW each at 32 MHz. The code
 register's ten flip-flops are clocked in cycle 15 only and cost about 0.2 uW
 each.
@@ -1062,3 +1071,9 @@ Runs
 - Run W: `.ci/run` in a clean clone of commit 2c42f8f with an empty HOME, every
   leaf drawn and vref behind the worst allowed source; the drawn leaves' figures
   and the comparison below the performance table.
+- Run X: `signoff sim signoff/nsadc.toml conv_levels --corner tt_1p20V_27C
+  --samples 0` on commit db44072, whose design is run W's (the commits between
+  them change documents, the pending list, a fault entry and a comment). It
+  gave run W's power total and conversion_levels figure at every level again,
+  and the split of the power into analog and logic in the Power section. It
+  took 182 to 190 s of CPU a conversion.

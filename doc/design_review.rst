@@ -423,3 +423,10 @@ of the DAC arrays, bootstraps and boosters.
      - drc of signoff/cdac.toml, and cdac_offset on the extracted DAC at
        0.124, 0.119 and 0.124 LSB (tt, ss, ff).
      - closed
+   * - V11
+     - The datasheet gave the schematic leaves' power (145.5 uW) and a
+       0.1 LSB DC accuracy after the leaves were drawn.
+     - Run W's power, missing and pending; the 8-code mean against its
+       0.5 LSB limit.
+     - power, conversion_levels
+     - closed
