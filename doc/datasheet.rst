@@ -135,9 +135,9 @@ decoupling were drawn, but for the power row, which gives the shipped design
 with every leaf drawn (run W). The source says whether the figure comes from
 the model (with parameters from block simulations at that corner), from the
 schematic of the DAC arrays, bootstraps and boosters with the drawn core
-extracted, or from the logic's own benches. Run P gave the figure of run I in every row but the
-model's, which now takes the latch's noise. The figures with every leaf drawn
-follow the table. Runs are named at the end of this note. Margin is the
+extracted, or from the logic's own benches. Run P gave the figure of run I in
+every row but the model's, which now takes the latch's noise. The figures with
+every leaf drawn follow the table. Runs are named at the end of this note. Margin is the
 distance to the limit in the limit's unit.
 
 .. list-table::
